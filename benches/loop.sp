@@ -1,0 +1,51 @@
+* loop: loop gain of the whole circuit by double injection (Middlebrook) at vout, the break
+* between the amplifier's output and the vout net, with {cload} of load (benches/core_open.spi).
+* First the operating point: vout 1.10 to 1.34 V and both legs on, else no figure is printed.
+* Prints tail_vsd_v and isink_ua (the operating point), then pm_deg, beta_ratio (v(b)/v(a) for
+* a small signal at vout, 1 Hz: negative over positive feedback) and a0_db (the amplifier's DC
+* gain: the loop gain at 1 Hz over beta- - beta+).
+.include ip/vintor_ea.sp
+.include benches/core_open.spi
+.include benches/fixture.spi
+.param tramp=1e-6
+.param code=16
+.param cload=10p
+vsup sup 0 dc {vdd}
+.nodeset v(vout)=1.22 v(vea)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84
+.control
+set num_threads=1
+op
+let ok = 0
+let ok = (v(vout) gt 1.10) and (v(vout) lt 1.34) and (v(vout) - v(a) gt 0.2) and (v(vout) - v(b) gt 0.2)
+let tail_vsd = v(vdd) - v(xea.tail)
+let isink = @m.xea.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
+echo "vout_op_v = $&v(vout)"
+echo "tail_vsd_v = $&tail_vsd"
+echo "isink_ua = $&isink"
+if ok eq 0
+  echo "loop: dead operating point, no figure"
+  quit 1
+end
+alter vinj acmag = 1
+ac dec 20 1 100meg
+let tv = -v(vea)/v(vout)
+let ba = v(a)/v(vout)
+let bb = v(b)/v(vout)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 100meg
+let ti = -i(vinj)/(i(vinj) + 1)
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag = db(tl)
+let ph = 180/pi*cph(tl)
+meas ac fc_hz when mag=0 fall=1
+meas ac phc find ph when mag=0 fall=1
+let pm = phc + 180
+echo "pm_deg = $&pm"
+let br = real(ac1.bb[0]/ac1.ba[0])
+echo "beta_ratio = $&br"
+let a0 = mag[0] - db(ac1.bb[0] - ac1.ba[0])
+let a0r = real(a0)
+echo "a0_db = $&a0r"
+.endc
+.end

@@ -1,0 +1,31 @@
+* startup: the whole circuit powers up from a {tramp} supply ramp through 10 ohm into
+* 10 pF + 100 kohm, from all nodes at 0 V. Prints vout_v (Vout at the end of the run),
+* v_release_v (Vout when the kick lets go: the start-up's sense node k falls through half the
+* supply), ikick_ua (once started: |I| into vout + |I| into a + |I| into pbias from the start-up,
+* averaged over the last 20 us) and, through benches/startup_post.py, t_settle_us.
+.include ip/vintor_ea.sp
+.include benches/core_open.spi
+.include benches/fixture.spi
+.param tramp=1e-6
+.param code=16
+.param cload=10p
+vsup sup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+.csparam tend = {tramp + 150e-6}
+.csparam tavg = {tramp + 130e-6}
+.csparam vhalf = {0.5*vdd}
+.control
+set num_threads=1
+option method=gear
+tran 0.05u $&tend 0 0.2u uic
+let tlast = tend - 0.1e-6
+meas tran vout_v find v(vout) at=$&tlast
+meas tran ikv avg i(vkv) from=$&tavg to=$&tlast
+meas tran ika avg i(vka) from=$&tavg to=$&tlast
+meas tran ikp avg i(vkp) from=$&tavg to=$&tlast
+let ikick = (abs(ikv) + abs(ika) + abs(ikp))*1e6
+echo "ikick_ua = $&ikick"
+meas tran v_release_v find v(vout) when v(xsu.k)=$&vhalf fall=last
+set wr_singlescale
+wrdata startup.txt v(vout) v(vdd)
+.endc
+.end
