@@ -25,7 +25,6 @@ meas tran ikp avg i(vkp) from=$&tavg to=$&tlast
 let ikick = (abs(ikv) + abs(ika) + abs(ikp))*1e6
 echo "ikick_ua = $&ikick"
 meas tran v_release_v find v(vout) when v(xsu.k)=$&vhalf fall=last
-set wr_singlescale
 wrdata startup.txt v(vout) v(vdd)
 .endc
 .end

@@ -10,9 +10,10 @@
 * bleed
 xmb1  kb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmb2  k   vss kb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* sense: two lvt gate-source drops; wide so that the level sits near 1.0 V at -40 C
-xms1  k   vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* sense: two lvt gate-source drops in deep weak inversion; W/L = 48 puts the level near 1.0 V
+* at -40 C (the plan's window there is 0.95 to 1.05 V) and near 0.7 V at 125 C
+xms1  k   vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
 * inverter: kn low while the kick is on
 xmip  kn k vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmin  kn k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -1,0 +1,39 @@
+# Vintor make targets. Every simulation goes through `signoff` (the project's sign-off tool),
+# which supplies the kit's models, the corner, the seed and the leaf cells.
+CONFIG  ?= signoff/vintor.toml
+CORNER  ?= tt
+VDD     ?=
+TEMP    ?=
+PYTHON  ?= python3
+
+# corner overrides for `make sim`: a supply or temperature other than the corner's own
+AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: sim trim tc test signoff budget layout mc-long datasheet res
+
+## sim: the DC, AC, .noise and transient benches at one corner, e.g.
+##      make sim CORNER=ss_cold VDD=1.62 TEMP=-40
+sim:
+	@for b in startup loop psrr noise iq; do \
+	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 $(AT_ARG) || exit 1; done
+
+## trim: the 5-bit code and residuals of each mismatch sample at typical
+trim:
+	signoff sim $(CONFIG) trim --corner tt --samples 30
+	$(PYTHON) -m vintor.report_trim build/signoff/vintor.sim.trim/spec/trim
+
+## tc: box-method TC after trim at one corner
+tc:
+	signoff sim $(CONFIG) tc --corner $(CORNER) --samples 0
+
+## test: the README's test command: unit tests, then the whole sign-off run
+test:
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+## res: regenerate ip/vintor_res.sp from its generator
+res:
+	$(PYTHON) ip/gen_vintor_res.py
+
+budget layout mc-long datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
