@@ -1,6 +1,7 @@
 * loop: loop gain of the whole circuit by double injection (Middlebrook) at vout, the break
 * between the amplifier's output and the vout net, with {cload} of load (benches/core_open.spi).
-* First the operating point: vout 1.10 to 1.34 V and both legs on, else no figure is printed.
+* First the operating point: vout 1.10 to 1.34 V, both legs on and |a - b| under 10 mV (the
+* loop in control), else no figure is printed.
 * Prints tail_vsd_v and isink_ua (the operating point), then pm_deg, beta_ratio (v(b)/v(a) for
 * a small signal at vout, 1 Hz: negative over positive feedback) and a0_db (the amplifier's DC
 * gain: the loop gain at 1 Hz over beta- - beta+).
@@ -16,7 +17,7 @@ vsup sup 0 dc {vdd}
 set num_threads=1
 op
 let ok = 0
-let ok = (v(vout) gt 1.10) and (v(vout) lt 1.34) and (v(vout) - v(a) gt 0.2) and (v(vout) - v(b) gt 0.2)
+let ok = (v(vout) gt 1.10) and (v(vout) lt 1.34) and (v(vout) - v(a) gt 0.2) and (v(vout) - v(b) gt 0.2) and (abs(v(a) - v(b)) lt 0.01)
 let tail_vsd = v(vdd) - v(xea.tail)
 let isink = @m.xea.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "vout_op_v = $&v(vout)"

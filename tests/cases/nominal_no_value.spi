@@ -1,0 +1,2 @@
+* Vintor's nominal Vout (test case: no assignment)
+.param vnom

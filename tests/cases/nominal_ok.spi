@@ -1,0 +1,2 @@
+* Vintor's nominal Vout (test case)
+.param vnom = 1.2268

@@ -1,0 +1,2 @@
+* Vintor's nominal Vout (test case: outside the trim range)
+.param vnom = 12.268

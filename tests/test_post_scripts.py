@@ -1,0 +1,116 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(script, rundir, **env):
+    environ = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    environ.update(SIGNOFF_DIR=str(rundir), **env)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT,
+                          env=environ, capture_output=True, text=True, timeout=60)
+
+
+def write_wrdata(path, x, *ys):
+    cols = []
+    for y in ys:
+        cols += [x, y]
+    np.savetxt(path, np.column_stack(cols), fmt="%.10e")
+
+
+def startup_record(tramp=1e-6, tau=3e-6, final=1.2268):
+    t = np.linspace(0, 200e-6, 20001)
+    vdd = np.clip(t / tramp, 0, 1) * 1.8
+    vout = np.where(t < tramp, 0.0, final * (1 - np.exp(-(t - tramp) / tau)))
+    return t, vout, vdd
+
+
+def figure(stdout, name):
+    lines = [l for l in stdout.splitlines() if l.startswith(f"{name} = ")]
+    assert len(lines) == 1, stdout
+    return float(lines[0].split("=")[1])
+
+
+def test_startup_post(tmp_path):
+    tau = 3e-6
+    t, vout, vdd = startup_record(tau=tau)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode == 0, res.stderr
+    deficit = 1.2268 - vout[-1]
+    expected = -tau * math.log((0.005 * vout[-1] + deficit) / 1.2268) * 1e6
+    assert figure(res.stdout, "t_settle_us") == pytest.approx(expected, rel=1e-3)
+
+
+def test_startup_post_tramp_from_deck(tmp_path):
+    t, vout, vdd = startup_record(tramp=5e-6)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    (tmp_path / "run.sp").write_text(".param tramp=1e-6 code=16\n.param tramp=5e-06\n")
+    res = run_post("startup_post.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    from_env = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="5e-6")
+    assert figure(res.stdout, "t_settle_us") == figure(from_env.stdout, "t_settle_us")
+
+
+def test_startup_post_missing_file(tmp_path):
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode != 0
+    assert "t_settle_us" not in res.stdout
+
+
+def test_startup_post_garbled_file(tmp_path):
+    shutil.copy(CASES / "wrdata_garbled.txt", tmp_path / "startup.txt")
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode != 0
+    assert "t_settle_us" not in res.stdout
+
+
+def test_startup_post_no_tramp(tmp_path):
+    t, vout, vdd = startup_record()
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    res = run_post("startup_post.py", tmp_path)
+    assert res.returncode != 0
+
+
+def test_startup_post_dead_circuit(tmp_path):
+    # no settling time and no figure, but no error either: the run's vout_v must still reach
+    # the function rows as a miss
+    t, vout, vdd = startup_record(final=5e-5)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode == 0
+    assert "t_settle_us" not in res.stdout
+    assert "did not start" in res.stderr
+
+
+def test_noise_post(tmp_path):
+    f = np.logspace(1, 5, 101)
+    density = 200e-9
+    write_wrdata(tmp_path / "noise.txt", f, np.full(f.size, density))
+    res = run_post("noise_post.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    expected = density * math.sqrt(100e3 - 10) * 1e6
+    assert figure(res.stdout, "vn_uvrms") == pytest.approx(expected, rel=1e-5)
+
+
+def test_noise_post_missing_and_garbled(tmp_path):
+    res = run_post("noise_post.py", tmp_path)
+    assert res.returncode != 0 and "vn_uvrms" not in res.stdout
+    (tmp_path / "noise.txt").write_text("1.0e1 2.0e-7\n1.0e2 x\n1.0e5 2.0e-7\n")
+    res = run_post("noise_post.py", tmp_path)
+    assert res.returncode != 0 and "vn_uvrms" not in res.stdout
+
+
+def test_noise_post_short_band(tmp_path):
+    f = np.logspace(2, 5, 31)  # starts at 100 Hz
+    write_wrdata(tmp_path / "noise.txt", f, np.full(f.size, 1e-7))
+    res = run_post("noise_post.py", tmp_path)
+    assert res.returncode != 0 and "vn_uvrms" not in res.stdout

@@ -1,0 +1,121 @@
+"""Figures from simulated data: box-method TC, integrated noise, settling time."""
+
+import math
+
+import numpy as np
+
+from .errors import SimError
+
+
+def _finite_1d(name, values):
+    arr = np.asarray(values, dtype=float)
+    if arr.ndim != 1:
+        raise SimError(f"{name}: expected a 1-D sequence")
+    if not np.all(np.isfinite(arr)):
+        raise SimError(f"{name}: non-finite value")
+    return arr
+
+
+def boxtc(temps, vouts, vnom):
+    """Box-method temperature coefficient in ppm/C.
+
+    TC = (max V - min V) / (vnom * (Tmax - Tmin)) * 1e6. The temperatures may come in any order.
+    """
+    t = _finite_1d("temps", temps)
+    v = _finite_1d("vouts", vouts)
+    if t.size != v.size or t.size < 2:
+        raise SimError(f"boxtc: need two or more (T, V) pairs, got {t.size} and {v.size}")
+    if not (math.isfinite(vnom) and vnom > 0):
+        raise SimError(f"boxtc: vnom must be a positive number, got {vnom!r}")
+    span = t.max() - t.min()
+    if span <= 0:
+        raise SimError("boxtc: the temperatures span no range")
+    return float((v.max() - v.min()) / (vnom * span) * 1e6)
+
+
+def _segment_power(fa, fb, sa, sb):
+    """Integral of the PSD over [fa, fb], the PSD taken as a power law between the end points."""
+    if sa <= 0 or sb <= 0:
+        return 0.5 * (sa + sb) * (fb - fa)
+    ratio = fb / fa
+    alpha = math.log(sb / sa) / math.log(ratio)
+    if abs(alpha + 1) < 1e-9:
+        return sa * fa * math.log(ratio)
+    return sa * fa / (alpha + 1) * (ratio ** (alpha + 1) - 1)
+
+
+def integrate_noise(freq, psd_v2_per_hz, f1, f2):
+    """RMS noise in V over [f1, f2] from a PSD in V^2/Hz.
+
+    Between adjacent frequency points the PSD is taken as a power law (a straight line on
+    log-log axes), which is exact for white and 1/f^n noise; the band edges are interpolated
+    the same way. The band must lie inside the frequency record. A negative PSD raises.
+    """
+    f = _finite_1d("freq", freq)
+    s = _finite_1d("psd", psd_v2_per_hz)
+    if f.size != s.size or f.size < 2:
+        raise SimError(f"integrate_noise: need two or more points, got {f.size} and {s.size}")
+    if f[0] <= 0 or not np.all(np.diff(f) > 0):
+        raise SimError("integrate_noise: frequencies must be positive and strictly increasing")
+    if np.any(s < 0):
+        raise SimError("integrate_noise: negative PSD")
+    if not 0 < f1 < f2:
+        raise SimError(f"integrate_noise: bad band {f1}..{f2} Hz")
+    rtol = 1e-6
+    if f1 < f[0] * (1 - rtol) or f2 > f[-1] * (1 + rtol):
+        raise SimError(f"integrate_noise: band {f1}..{f2} Hz outside the record {f[0]}..{f[-1]} Hz")
+    f1 = max(f1, f[0])
+    f2 = min(f2, f[-1])
+
+    def at(x):
+        k = int(np.searchsorted(f, x))
+        if k < f.size and f[k] == x:
+            return float(s[k])
+        k = min(max(k, 1), f.size - 1)
+        fa, fb, sa, sb = f[k - 1], f[k], s[k - 1], s[k]
+        if sa <= 0 or sb <= 0:
+            return float(sa + (sb - sa) * (x - fa) / (fb - fa))
+        return float(sa * (x / fa) ** (math.log(sb / sa) / math.log(fb / fa)))
+
+    inner = (f > f1) & (f < f2)
+    fp = np.concatenate(([f1], f[inner], [f2]))
+    sp = np.concatenate(([at(f1)], s[inner], [at(f2)]))
+    power = sum(_segment_power(fp[i], fp[i + 1], sp[i], sp[i + 1]) for i in range(fp.size - 1))
+    return math.sqrt(power)
+
+
+def settling_time(t, v, t0, tol_rel, hold_frac=0.1):
+    """Time after t0 until v stays within +-tol_rel of its final value (the last sample).
+
+    The crossing into the band is interpolated linearly between samples; a signal already in
+    the band at t0 gives 0. Raises SimError when the signal leaves the band anywhere in the last
+    hold_frac of the record after t0 (it has not settled inside the record), when t0 is outside
+    the record, or when the final value is zero.
+    """
+    t = _finite_1d("t", t)
+    v = _finite_1d("v", v)
+    if t.size != v.size or t.size < 2:
+        raise SimError(f"settling_time: need two or more samples, got {t.size} and {v.size}")
+    if not np.all(np.diff(t) >= 0):
+        raise SimError("settling_time: time is not increasing")
+    if not t[0] <= t0 < t[-1]:
+        raise SimError(f"settling_time: t0 = {t0} outside the record {t[0]}..{t[-1]}")
+    if not 0 < tol_rel < 1:
+        raise SimError(f"settling_time: bad tolerance {tol_rel}")
+    final = v[-1]
+    if final == 0:
+        raise SimError("settling_time: final value is zero, no relative band")
+    band = tol_rel * abs(final)
+    dev = np.abs(v - final)
+    outside = np.nonzero(dev > band)[0]
+    if outside.size == 0:
+        return 0.0
+    k = int(outside[-1])
+    if t[k] >= t[-1] - hold_frac * (t[-1] - t0):
+        raise SimError(
+            f"settling_time: not settled within {tol_rel:g} of {final:g}; "
+            f"last outside the band at {t[k]:g}, record ends at {t[-1]:g}")
+    # interpolate the band crossing between samples k (outside) and k + 1 (inside)
+    d0, d1 = dev[k] - band, dev[k + 1] - band
+    tc = t[k] + (t[k + 1] - t[k]) * d0 / (d0 - d1) if d0 != d1 else t[k + 1]
+    return float(max(0.0, tc - t0))

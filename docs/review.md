@@ -1,20 +1,19 @@
 # Design-review findings: the test or run that guards each
 
 The findings are those of the design review of the plan (Vintor design review of the plan), R1
-to R9, and the cases of the second review of the plan (filed as issue 4), S1 on. Status is as of
-the last `signoff run signoff/vintor.toml` on the schematic (kind models); a row named here is
-in signoff/vintor.limits.toml or in the project's own configuration. "Listed" means the item
-stands in signoff/pending with its reason.
+to R9, and the case of the second review of the plan (Cases from a second review of the plan),
+S1. Status is as of the last whole run, `signoff run signoff/vintor.toml`, on the schematic
+(kind models); "listed" means the item stands in signoff/pending with its reason.
 
 | id | finding | test or run that guards it | status |
 |---|---|---|---|
-| R1 | A kick that only pulls pbias does not break the zero state; offset decides | startup bench on 20 mismatch samples at ss_cold and ff_cold, 1 us and 1 ms ramps (row startup_mc); the kick pushes tens of uA into node a (vintor_startup) | run in CI; result in the README's table |
-| R2 | Release below the bias's hold level; vdd-fraction sense | startup bench prints v_release_v and ikick_ua at every corner and both ramps (rows function, settle, startup_off); the sense is two lvt gate drops, not a fraction of vdd | release 1.04 V at ss_cold, 1.00 at ff_cold, 0.86 at tt, 0.64 to 0.66 V hot (1 us ramp, `signoff sim ... startup`); residual 0.1 to 1.1 nA |
-| R3 | Trim switches: body effect and Ron | psrr bench at codes 0, 16, 31 (row psrr); switch wells at vout (vintor_trimsw); the switch term of `make budget` is not built yet | psrr run in CI at every corner; budget term listed |
-| R4 | Input-pair headroom at ss_cold | loop, psrr and noise benches print tail_vsd_v in their operating-point check | tail Vsd 97 mV at ss_cold (loop bench), the plan's 0.1 V budget; see docs/failures/tail-in-triode-ss-cold.md |
-| R5 | MOS Miller capacitor in depletion at ss_cold | Cc is MIM (cap_mim_m3_1) in vintor_ea; loop bench, row pm at every corner with 10 and 50 pF | run in CI |
-| R6 | pnp flicker missing from the noise split | noise bench at every corner (row noise); per-device split read from ngspice at tt (docs/failures/noise-from-the-nfet-mirror.md); a .noise run of the pnp block alone and the model's split are not built yet | noise missed at tt (168 uVrms), listed; pnp-alone run and model listed |
-| R7 | Stage 2 starved at ss_hot; 70 dB too little | loop bench prints a0_db and isink_ua at every corner; rows psrr and pm | sink 8.8 uA at ss_hot (plan: 15 uA), a0 59 dB at ff_hot (plan: 74 dB); listed as open design work |
-| R8 | Corner TC budget mis-converted; nominal's definition | tc bench at tt, ss_cold, ff_hot (row tc_corner); nominal written once in ip/vintor_nominal.spi and read by the trim and tc benches | run in CI; nominal from the run in docs/nominal.md |
-| R9 | Trim range short at a 4 mV step | trim bench prints the code; `make trim` prints codes and residuals and flags a code at 0 or 31 as a range miss | LSB 5.3 mV at tt (psrr bench: code 0 1.1438 V, code 31 1.3094 V); run in CI |
-| S1 | startup_off and model_match have only upper limits, so a negative error passes | startup bench prints ikick_ua as the sum of the absolute currents into vout, a and pbias (fixed); the model's vout_err_mv must be the largest absolute difference over temperature (the model is not built yet: rule written in signoff/pending) | startup part fixed; model part not built yet, listed |
+| R1 | A kick that only pulls pbias does not break the zero state; the offset's sign decides | row startup_mc: startup bench on 20 mismatch samples at ss_cold and ff_cold, 1 us and 1 ms ramps. The kick pushes tens of uA into node a (vintor_startup), far above any offset | met on the schematic: 80 runs, Vout 1.216 to 1.234 V |
+| R2 | The kick lets go below the bias's hold level; a vdd-fraction sense | startup bench at every corner and both ramps prints v_release_v and ikick_ua (rows function, settle, startup_off); the sense is two lvt gate drops, not a fraction of vdd | release (1 us ramp, whole run): 1.00 V at ss_cold, 0.96 V at ff_cold, 0.83 V at tt, 0.64 and 0.65 V at ss_hot and ff_hot; residual at most 0.63 nA (row startup_off); a release at 0.59 V at ss_hot once parked Vout at 0.58 V (docs/failures/startup-hold-level-at-125c.md) |
+| R3 | Trim switches: body effect and Ron | row psrr at codes 0, 16, 31 at every corner; switch wells at vout (vintor_trimsw); the switch term of `make budget` comes with the model | psrr met on the schematic (55.1 dB worst, ff_hot code 31); budget term listed (model) |
+| R4 | Input-pair headroom at ss_cold | loop, psrr and noise benches print tail_vsd_v in their operating-point check | tail Vsd 0.099 V at ss_cold (loop bench, whole run), the plan's budget of about 0.1 V (docs/failures/tail-in-triode-ss-cold.md) |
+| R5 | A MOS Miller capacitor is in depletion at ss_cold | Cc is MIM (cap_mim_m3_1) in vintor_ea; row pm at every corner with 10 and 50 pF | met on the schematic: 67.3 deg worst (ss_hot, 50 pF) |
+| R6 | pnp flicker was missing from the noise split | row noise at every corner; per-device split read from ngspice at tt (docs/failures/noise-from-the-nfet-mirror.md); the pnp bench (`make pnp`): the diode block alone beside the small unit; the model's split comes with the model | noise met on the schematic, 89 to 108 uVrms. pnp bench at tt: W3p40L3p40 dVEB 72.9 mV, bow of dVEB(T) 0.07 mV, noise at node a 5.9 uVrms; W0p68L0p68 81.7 mV, 0.56 mV (about 3.7 mV at vout), 2.4 uVrms: the plan's unit stands. Model listed |
+| R7 | Stage 2 starved at ss_hot; 70 dB too little | loop bench prints a0_db and isink_ua at every corner; rows psrr and pm | sink 13.8 uA at ss_hot (plan 15), a0 57.5 dB at ff_hot (plan 74), both listed as budget rows; psrr and pm met |
+| R8 | Corner TC budget mis-converted; nominal's definition | row tc_corner at tt, ss_cold, ff_hot; nominal written once in ip/vintor_nominal.spi and read by the trim and tc benches | met on the schematic: 20.5 to 24.3 ppm/C; nominal's run in docs/nominal.md |
+| R9 | Trim range short at a 4 mV step | trim bench prints the code; `make trim` prints codes and residuals and flags a code at 0 or 31 as a range miss | LSB 5.3 mV at tt (code 0 1.1434 V, code 31 1.3094 V, psrr bench): -84.6 and +81.6 mV from code 16 |
+| S1 | startup_off and model_match have only upper limits, so a negative error passes | the startup bench prints ikick_ua as the sum of the absolute currents into vout, a and pbias; the model's vout_err_mv must be the largest absolute difference over temperature | startup part fixed; model part not built yet, its rule written in signoff/pending |

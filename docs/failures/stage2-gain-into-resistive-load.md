@@ -9,6 +9,11 @@ under 45 dB.
 
 Fix: stage 1 with a low-voltage cascode nfet mirror and lvt pfet cascodes on the pair
 (vintor_ea), biased by one 1.2 uA branch (vcp one lvt gate drop, vcn one nfet VGS above it);
-stage-2 sink W/L = 32. The loop bench now prints a0_db = 92 at tt. Still open: 59 dB at
-ff_hot, where the lvt devices' low |Vth| squeezes the pair's cascodes (listed in
-signoff/pending with the noise work, which touches the same stage).
+stage-2 sink W/L = 32 and a stage-2 source of 24x the pbias diode. The whole run's loop bench prints a0_db
+of 96.9 dB at tt, 99.6 and 103.7 dB at the cold corners, 77.8 dB at ss_hot.
+
+Still short: 57.5 dB at ff_hot, where the lvt pfets' low |Vth| leaves the pair's cascodes
+in triode (0.1 V of Vsd). An lvt stage-2 sink lowered d2 and gave 73 dB there, but the tc
+bench at ff_hot went from 24 to 37 ppm/C and PSRR at code 31 from 55 to 47 dB, so it was not
+kept. The rows that the gain serves (tc_corner, psrr) hold at ff_hot; the plan's 74 dB there
+is listed in signoff/pending.

@@ -1,0 +1,95 @@
+# Vintor: a low-noise bandgap reference on SKY130
+
+Vintor is a 1.23 V bandgap reference IP on SKY130 (sky130A) for the core-rail LDOs and the
+supply-droop monitor of an inference accelerator, whose rails and droop codes take its noise
+directly. It is a Kuijk core whose two-stage error amplifier drives both diode-resistor legs
+directly, with no mirrors, run at I1 = 2*I2 to lower the noise gain to about 9; a pfet_01v8_lvt
+input pair sized for offset and flicker; a bias taken from Vout; a bleed-and-kick start-up; and a
+5-bit trim of the PTAT resistor, about 5.3 mV a step. Supply 1.62 to 1.98 V through 10 ohm,
+-40 to 125 C, load 10 pF + 100 kohm. Nominal Vout is 1.2280 V (docs/nominal.md).
+
+## Block diagram
+
+```
+  supply ──10 ohm── vdd ──► ea, bias, startup, trimsw          vss ──► all blocks
+
+                    ┌──────────────── vintor_ea ────────────────┐
+       a ──────────►│(+) lvt pair (vintor_pair) + lvt cascodes,  │
+       b ──────────►│(-) degenerated lvt mirror + nfet cascodes, ├──┬──► vout, 10 pF + 100 kohm
+                    │    nfet sink + limiter, pfet source, MIM Cc │  │
+                    └───────────────────▲────────────────────────┘  │
+                                        │ pbias                     │
+  vintor_startup ── kick (vout, a, pbias)► vintor_bias ◄── Rb ───────┤
+  (bleed; senses vout: two lvt gate drops)                          │
+       ┌────────────────────────────────────────────────────────────┤
+       R1 (30 units)                       R2 segments ◄── vintor_trimsw ◄── trim4..trim0
+       │                                   R2a (52 units)
+       a                                    b
+       │                                    R3 (9 units)
+       Q1  1 unit                           e2
+       │                                    Q2  8 units (vintor_pnp, 3x3 + dummies)
+      vss                                  vss
+```
+
+Vout = VEB1(I1) + (R2/R3) VT ln(8 R2/R1); the amplifier holds a = b. Files: `ip/` one block a
+file (hand-written SPICE, reasons for sizes beside the devices; `ip/vintor_res.sp` is generated
+by `ip/gen_vintor_res.py`), `benches/` plain ngspice decks and the two command benches,
+`vintor/` the Python (ngspice through libngspice, parsing, box TC, noise integration, settling,
+bisection), `tests/` pytest, `signoff/` the configuration, the locked limits and the pending list,
+`docs/` the review table, the nominal's run and the design-failure notes.
+
+## Results
+
+All figures: `signoff run signoff/vintor.toml`, **schematic** (no layout is drawn yet), five
+corners (tt 1.8 V 27 C; ss 1.62 V -40 C and 125 C with high R and C; ff 1.98 V -40 C and 125 C
+with low R and C) and fixed-seed mismatch where a row asks. The table is the run's own
+`build/signoff/vintor/spec/table.md`, copied here as it came out.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vout minus nominal at 27 C after trim at 1.8 V, each mismatch sample, 1.62 to 1.98 V | at least -6, at most 6 | 2.9822 | mV | tt sample 27 | -2.7604 | 2.9822 | met on the schematic |
+| Box-method TC after trim, -40 to 125 C, at each corner | at most 40 | 24.271 | ppm/C | ff_hot | 20.519 | 24.271 | met on the schematic |
+| Box-method TC after trim, -40 to 125 C, on trimmed mismatch samples at typical | at most 60 | 40.002 | ppm/C | tt sample 27 | 18.961 | 40.002 | met on the schematic |
+| Output noise integrated from 10 Hz to 100 kHz | at most 150 | 107.74 | uVrms | ss_hot | 89.45 | 107.74 | met on the schematic |
+| PSRR at DC, supply fed through 10 ohm, at trim codes 0, 16 and 31 | at least 46 | 55.123 | dB | ff_hot code=31 | 55.123 | 103.19 | met on the schematic |
+| Loop phase margin by double injection, 10 and 50 pF of load | at least 50 | 67.307 | deg | ss_hot cload=50p | 67.307 | 79.825 | met on the schematic |
+| Settling to within 0.5% after the end of a 1 us supply ramp | at most 50 | 10.47 | us | ss_hot tramp=1e-06 | 3.9054 | 10.47 | met on the schematic |
+| Supply current excluding the load, typical, 1.8 V, 27 C | at most 60 | 48.029 | uA | tt | 48.029 | 48.029 | met on the schematic |
+| The whole circuit powers up from a 1 us ramp and holds Vout at typical, untrimmed mid-code | at least 1.18, at most 1.26 | 1.2278 | V | tt tramp=1e-06 | 1.2278 | 1.2278 | met on the schematic |
+| The whole circuit powers up from 1 us and 1 ms ramps and holds Vout within the trim range at every corner | at least 1.1, at most 1.34 | 1.2278 | V | tt tramp=1e-06 | 1.2229 | 1.2278 | met on the schematic |
+| Negative feedback through D2's leg over positive feedback through D1's leg, at DC | at least 2 | 3.2605 | ratio | ff_hot cload=10p | 3.2605 | 3.3066 | met on the schematic |
+| Current that the start-up circuit still injects into the core and bias once started | at most 0.1 | 0.00063215 | uA | ff_hot tramp=1e-06 | 4.6485e-05 | 0.00063215 | met on the schematic |
+| The whole circuit powers up from 1 us and 1 ms ramps on every mismatch sample at the cold corners | at least 1.1, at most 1.34 | 1.2337 | V | ss_cold tramp=1e-06 sample 16 | 1.2164 | 1.2337 | met on the schematic |
+| Largest difference of the model's Vout(T) from the simulated one, -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
+| Stretch: box-method TC after trim at each corner | at most 20 | 24.271 | ppm/C | ff_hot | 20.519 | 24.271 | missed on the schematic (stretch) |
+| Stretch: output noise 10 Hz to 100 kHz at typical | at most 80 | 96.124 | uVrms | tt | 96.124 | 96.124 | missed on the schematic (stretch) |
+
+The model_match row waits for the model; the two stretch rows are printed and gate nothing.
+Beside the rows, from the same run's logs (schematic): amplifier DC gain (loop bench, a0_db)
+96.9 dB at tt, 99.6 and 103.7 dB at ss_cold and ff_cold, 77.8 dB at ss_hot and 57.5 dB at
+ff_hot (the plan asks 74 dB at every corner: listed); stage-2 sink (isink_ua) 20.3 uA at tt,
+13.8 uA at ss_hot (the plan asks 15 uA: listed); tail Vsd 0.099 V at ss_cold; kick release
+level (startup bench, 1 us ramp, v_release_v) 1.00 V at ss_cold, 0.96 V at ff_cold, 0.83 V at
+tt, 0.64 and 0.65 V at ss_hot and ff_hot; trim step 5.3 mV at tt (psrr bench's operating
+point: code 0 1.1434 V, code 31 1.3094 V). Open items, with their reasons: `signoff/pending`.
+
+## Tools the project needs
+
+- **signoff** (on PATH, `signoff help`): the project's sign-off. It runs every bench at every
+  corner and sample and holds each figure to the locked rows. Its last line is the verdict:
+  only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is listed in
+  `signoff/pending`.
+- ngspice 45 with libngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy,
+  matplotlib and pytest (`.ci/run` installs the Python packages), GNU make.
+
+## Commands
+
+- Test command (what CI runs): `make test` — pytest, then `signoff run signoff/vintor.toml`.
+- `make sim CORNER=ss_cold VDD=1.62 TEMP=-40`: the DC, AC, .noise and transient benches at one
+  corner.
+- `make trim`: the 5-bit code and residuals of each of 30 mismatch samples at typical; a code at
+  0 or 31 is reported as a range miss.
+- `make tc CORNER=ff_hot`: box TC after trim at one corner.
+- `make res`: regenerate the resistor block from its generator.
+- `make budget`, `make layout`, `make mc-long`, `make datasheet`: not built yet (they stop with
+  an error and stand in `signoff/pending`).
