@@ -2,7 +2,8 @@
 * 10 pF + 100 kohm, from all nodes at 0 V. Prints vout_v (Vout at the end of the run),
 * v_release_v (Vout when the kick lets go: the start-up's sense node k falls through half the
 * supply), ikick_ua (once started: |I| into vout + |I| into a + |I| into pbias from the start-up,
-* averaged over the last 20 us) and, through benches/startup_post.py, t_settle_us.
+* averaged over the last 20 us), its parts ikick_a_ua (into a) and ikick_vp_ua (into vout and
+* pbias) and, through benches/startup_post.py, t_settle_us.
 .include ip/vintor_ea.sp
 .include benches/core_open.spi
 .include benches/fixture.spi
@@ -24,6 +25,10 @@ meas tran ika avg i(vka) from=$&tavg to=$&tlast
 meas tran ikp avg i(vkp) from=$&tavg to=$&tlast
 let ikick = (abs(ikv) + abs(ika) + abs(ikp))*1e6
 echo "ikick_ua = $&ikick"
+let ikick_a = abs(ika)*1e6
+let ikick_vp = (abs(ikv) + abs(ikp))*1e6
+echo "ikick_a_ua = $&ikick_a"
+echo "ikick_vp_ua = $&ikick_vp"
 meas tran v_release_v find v(vout) when v(xsu.k)=$&vhalf fall=last
 wrdata startup.txt v(vout) v(vdd)
 .endc

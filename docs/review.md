@@ -16,4 +16,4 @@ S1. Status is as of the last whole run, `signoff run signoff/vintor.toml`, on th
 | R7 | Stage 2 starved at ss_hot; 70 dB too little | loop bench prints a0_db and isink_ua at every corner; rows psrr and pm | sink 13.8 uA at ss_hot (plan 15), a0 57.5 dB at ff_hot (plan 74), both listed as budget rows; psrr and pm met |
 | R8 | Corner TC budget mis-converted; nominal's definition | row tc_corner at tt, ss_cold, ff_hot; nominal written once in ip/vintor_nominal.spi and read by the trim and tc benches | met on the schematic: 20.5 to 24.3 ppm/C; nominal's run in docs/nominal.md |
 | R9 | Trim range short at a 4 mV step | trim bench prints the code; `make trim` prints codes and residuals and flags a code at 0 or 31 as a range miss | LSB 5.3 mV at tt (code 0 1.1434 V, code 31 1.3094 V, psrr bench): -84.6 and +81.6 mV from code 16 |
-| S1 | startup_off and model_match have only upper limits, so a negative error passes | the startup bench prints ikick_ua as the sum of the absolute currents into vout, a and pbias; the model's vout_err_mv must be the largest absolute difference over temperature | startup part fixed; model part not built yet, its rule written in signoff/pending |
+| S1 | startup_off and model_match have only upper limits, so a negative error passes | the startup bench prints ikick_ua as the sum of the absolute currents into vout, a and pbias, and its parts ikick_a_ua and ikick_vp_ua; the project's rows startup_off_a (2 nA), startup_off_vp (20 nA) and startup_off_mc (mismatch samples at the cold corners) in signoff/vintor.toml; the model's vout_err_mv must be the largest absolute difference over temperature | startup part fixed and met on the schematic (0.035 nA into a, 0.6 nA into vout and pbias, worst at ff_hot); model part not built yet, its rule written in signoff/pending |
