@@ -9,6 +9,7 @@ import re
 from pathlib import Path
 
 from .errors import SimError
+from .parse import read_text
 
 PROJECT_ROOT = Path(__file__).resolve().parents[1]
 NOMINAL_FILE = PROJECT_ROOT / "ip" / "vintor_nominal.spi"
@@ -28,10 +29,7 @@ def read_vnom(path=None):
     than one, when the value is not a plain number, or when it lies outside 1.10..1.34 V.
     """
     path = Path(path) if path is not None else NOMINAL_FILE
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise SimError(f"nominal file {path}: {exc}") from exc
+    text = read_text(path, "nominal file")
     values = []
     for lineno, line in enumerate(text.splitlines(), 1):
         if line.lstrip().startswith("*"):

@@ -11,6 +11,14 @@ from .errors import SimError
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
+def read_text(path, what):
+    """The text of a file; a missing or unreadable one raises SimError naming `what`."""
+    try:
+        return Path(path).read_text()
+    except OSError as exc:
+        raise SimError(f"{what} {path}: {exc}") from exc
+
+
 def parse_number(raw, what="value"):
     """Parse a finite float; raise SimError otherwise."""
     try:
@@ -57,10 +65,7 @@ def read_wrdata(path, nvec):
     not finite, the scale columns disagree, or the scale is not strictly increasing.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise SimError(f"wrdata file {path}: {exc}") from exc
+    text = read_text(path, "wrdata file")
     rows = []
     for lineno, line in enumerate(text.splitlines(), 1):
         fields = line.split()
