@@ -9,7 +9,7 @@ PYTHON  ?= python3
 # corner overrides for `make sim`: a supply or temperature other than the corner's own
 AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim trim tc pnp test budget layout mc-long datasheet res
+.PHONY: sim trim tc pnp nominal test budget layout mc-long datasheet res
 
 ## sim: the DC, AC, .noise and transient benches at one corner, e.g.
 ##      make sim CORNER=ss_cold VDD=1.62 TEMP=-40
@@ -25,6 +25,11 @@ trim:
 ## tc: box-method TC after trim at one corner
 tc:
 	signoff sim $(CONFIG) tc --corner $(CORNER) --samples 0
+
+## nominal: the code of least box TC at typical and its Vout at 27 C (the nominal constant)
+nominal:
+	signoff sim $(CONFIG) nominal --corner tt --samples 0
+	@grep -h "^nominal:" build/signoff/vintor.sim.nominal/spec/nominal/tt/command.log
 
 ## pnp: the diode block alone beside the small unit (VEB, dVEB bow, noise at node a)
 pnp:

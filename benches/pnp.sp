@@ -1,6 +1,6 @@
-* pnp: the diode block alone (vintor_pnp) at the core's leg currents, with the small unit beside
-* it for comparison (design review, R6). Q1 takes I1 = 8 uA at node a, Q2 (8 units) I2 = 4 uA at
-* e2; the same currents drive one W0p68L0p68 unit and eight of them. Prints, per unit type:
+* pnp: the diode block alone (vintor_pnp), with the small unit beside it for comparison (design
+* review, R6), at the plan's leg currents: Q1 takes I1 = 8 uA at node a, Q2 (8 units) I2 = 4 uA
+* at e2; the same currents drive one W0p68L0p68 unit and eight of them. Prints, per unit type:
 * VEB1 and dVEB at 27 C, the bow of dVEB(T) from the straight line through its -40 and 125 C
 * values (mV), and the rms noise at node a from 10 Hz to 100 kHz (.noise, uVrms).
 .include ip/vintor_ea.sp
