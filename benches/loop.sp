@@ -1,12 +1,13 @@
 * loop: loop gain of the whole circuit by double injection (Middlebrook) at vout, the break
-* between the amplifier's output and the vout net, with {cload} of load (benches/core_open.spi).
+* between the amplifier's output and the vout net, with {cload} of load (benches/core_blocks.spi).
 * First the operating point: vout 1.10 to 1.34 V, both legs on and |a - b| under 10 mV (the
 * loop in control), else no figure is printed.
 * Prints tail_vsd_v and isink_ua (the operating point), then pm_deg, beta_ratio (v(b)/v(a) for
 * a small signal at vout, 1 Hz: negative over positive feedback) and a0_db (the amplifier's DC
 * gain: the loop gain at 1 Hz over beta- - beta+).
 .include ip/vintor_ea.sp
-.include benches/core_open.spi
+.include benches/core_blocks.spi
+.include benches/core_startup.spi
 .include benches/fixture.spi
 .param tramp=1e-6
 .param code=16

@@ -5,7 +5,8 @@
 * averaged over the last 20 us), its parts ikick_a_ua (into a) and ikick_vp_ua (into vout and
 * pbias) and, through benches/startup_post.py, t_settle_us.
 .include ip/vintor_ea.sp
-.include benches/core_open.spi
+.include benches/core_blocks.spi
+.include benches/core_startup.spi
 .include benches/fixture.spi
 .param tramp=1e-6
 .param code=16

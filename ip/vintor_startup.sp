@@ -10,10 +10,11 @@
 * bleed
 xmb1  kb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmb2  k   vss kb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* sense: two lvt gate-source drops in deep weak inversion; W/L = 48 puts the level near 1.0 V
-* at -40 C (the plan's window there is 0.95 to 1.05 V) and near 0.7 V at 125 C
-xms1  k   vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
-xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
+* sense: two lvt gate-source drops in deep weak inversion; W/L = 27 puts the level (DC) at
+* 0.96 V at ss_cold, inside the plan's window of 0.95 to 1.05 V there, and at 0.63 V at 125 C,
+* 0.27 V or more above the bias's hold level v* (hold bench)
+xms1  k   vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=27 l=1 as=7.83 ad=7.83 ps=54.58 pd=54.58
+xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=1 as=7.83 ad=7.83 ps=54.58 pd=54.58
 * inverter: kn low while the kick is on
 xmip  kn k vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmin  kn k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42

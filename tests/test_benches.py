@@ -1,5 +1,6 @@
-"""The flat copy of the top level that the startup and loop benches use (benches/core_open.spi)
-holds the same block instances and wire loads as ip/vintor_bgr.sp, apart from its probes."""
+"""The flat copy of the top level that the startup and loop benches use (benches/core_blocks.spi
+with benches/core_startup.spi) holds the same block instances and wire loads as
+ip/vintor_bgr.sp, apart from its probes."""
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +37,8 @@ def test_open_copy_matches_top_level():
     top = elements(ROOT / "ip/vintor_bgr.sp", inside_subckt=True)
     ports = {"trim4": "t4", "trim3": "t3", "trim2": "t2", "trim1": "t1", "trim0": "t0"}
     top_set = sorted(canonical(t, ports) for t in top)
-    open_lines = [t for t in elements(ROOT / "benches/core_open.spi", inside_subckt=False)
+    open_lines = [t for name in ("core_blocks.spi", "core_startup.spi")
+                  for t in elements(ROOT / "benches" / name, inside_subckt=False)
                   if t[0] not in PROBES]
     open_set = sorted(canonical(t, {}) for t in open_lines)
     assert top_set == open_set

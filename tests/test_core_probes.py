@@ -1,5 +1,6 @@
-"""The probes of the benches' flat copy of the top level (benches/core_open.spi) are 0 V and 0 A,
-so that its DC and transient are those of the top level."""
+"""The probes of the benches' flat copy of the top level (benches/core_blocks.spi and
+benches/core_startup.spi) are 0 V and 0 A, so that its DC and transient are those of the top
+level."""
 
 from pathlib import Path
 
@@ -12,7 +13,9 @@ BREAKS = {"vinj": ("vea", "vout"), "vkv": ("kv", "vout"), "vka": ("ka", "a"),
 
 def elements():
     out = {}
-    for raw in (ROOT / "benches" / "core_open.spi").read_text().splitlines():
+    text = "\n".join((ROOT / "benches" / name).read_text()
+                      for name in ("core_blocks.spi", "core_startup.spi"))
+    for raw in text.splitlines():
         line = raw.strip().lower()
         if line and not line.startswith(("*", ".")):
             tokens = line.split()
@@ -24,7 +27,7 @@ def source_values(tokens):
     return [float(t) for t in tokens[3:] if t not in ("dc", "ac")]
 
 
-def test_core_open_probes_are_zero():
+def test_core_probes_are_zero():
     lines = elements()
     for name, (broken, net) in BREAKS.items():
         tokens = lines[name]

@@ -8,7 +8,7 @@ S1. Status is as of the last whole run, `signoff run signoff/vintor.toml`, on th
 | id | finding | test or run that guards it | status |
 |---|---|---|---|
 | R1 | A kick that only pulls pbias does not break the zero state; the offset's sign decides | row startup_mc: startup bench on 20 mismatch samples at ss_cold and ff_cold, 1 us and 1 ms ramps. The kick pushes tens of uA into node a (vintor_startup), far above any offset | met on the schematic: 80 runs, Vout 1.215 to 1.232 V |
-| R2 | The kick lets go below the bias's hold level; a vdd-fraction sense | startup bench at every corner and both ramps prints v_release_v and ikick_ua (rows function, settle, startup_off); the sense is two lvt gate drops, not a fraction of vdd | release (1 us ramp, whole run): 1.00 V at ss_cold, 0.96 V at ff_cold, 0.81 V at tt, 0.64 and 0.63 V at ss_hot and ff_hot; residual at most 0.63 nA (row startup_off); a release at 0.59 V at ss_hot once parked Vout at 0.58 V (docs/failures/startup-hold-level-at-125c.md) |
+| R2 | The kick lets go below the bias's hold level; a vdd-fraction sense | startup bench at every corner and both ramps prints v_release_v and ikick_ua (rows function, settle, startup_off); the hold bench measures the hold level v* of the circuit without its start-up and the start-up cell's DC release level at every corner (the project's rows hold_margin, release_max, release_ss_cold); the sense is two lvt gate drops, not a fraction of vdd | met on the schematic: DC release 0.957 V at ss_cold, at most 0.94 V elsewhere; v* 0.28 to 0.56 V; margin 0.27 V or more; on a 1 us ramp the kick lets go at 1.04 V at ss_cold (startup bench); residual at most 1 nA (row startup_off). Failures on the way: docs/failures/startup-hold-level-at-125c.md, docs/failures/release-below-window-ss-cold.md |
 | R3 | Trim switches: body effect and Ron | row psrr at codes 0, 16, 31 at every corner; switch wells at vout (vintor_trimsw); the project's row trimsw_ron (trimsw bench: each switch's Ron over its segment, at most 0.05); the switch term of `make budget` comes with the model | psrr met on the schematic (55.4 dB worst, ff_hot code 31); Ron 0.034 to 0.041 of its segment (first cut was 0.08 to 0.09: widened); budget term listed (model) |
 | R4 | Input-pair headroom at ss_cold | loop, psrr and noise benches print tail_vsd_v in their operating-point check | tail Vsd 0.101 V at ss_cold (loop bench, whole run), the plan's budget of about 0.1 V (docs/failures/tail-in-triode-ss-cold.md) |
 | R5 | A MOS Miller capacitor is in depletion at ss_cold | Cc is MIM (cap_mim_m3_1) in vintor_ea; row pm at every corner with 10 and 50 pF | met on the schematic: 68.3 deg worst (ss_hot, 50 pF) |

@@ -9,7 +9,7 @@ cover the load, the legs and Rb) sat above the new release level. v* follows the
 VGS, the release two lvt gate drops.
 
 Fix: the bias diode and its mirror are lvt nfets (VGS about 0.1 V lower, Rb raised from 8 to 10
-units to keep IRb near 2 uA), which lowers v* at every corner. In the whole run the release is
-1.00 V at ss_cold and 0.64 V at ss_hot, and the circuit starts at every corner and on all
-mismatch samples (row startup_mc). The margin between release and v* at 125 C is not measured by any
-bench yet.
+units to keep IRb near 2 uA), which lowers v* at every corner. The circuit now starts at every
+corner and on all mismatch samples (row startup_mc). The hold bench now measures v* of the
+circuit without its start-up against the start-up's DC release level at every corner (project
+row hold_margin).
