@@ -6,16 +6,19 @@ VDD     ?=
 TEMP    ?=
 PYTHON  ?= python3
 
-# corner overrides for `make sim`: a supply or temperature other than the corner's own
+# `make sim` takes a corner by its name (tt, ss_cold, ss_hot, ff_cold, ff_hot) or by its process
+# alone (ss, ff): a process alone takes that process's cold corner, with its passives (high R
+# and C for ss, low for ff), at VDD and TEMP; VDD and TEMP override any corner's own
+SIM_CORNER := $(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,$(CORNER))
 AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: sim trim tc pnp nominal test budget layout mc-long datasheet res
 
 ## sim: the DC, AC, .noise and transient benches at one corner, e.g.
-##      make sim CORNER=ss_cold VDD=1.62 TEMP=-40
+##      make sim CORNER=ss VDD=1.62 TEMP=-40
 sim:
 	@for b in startup loop psrr noise iq; do \
-	  signoff sim $(CONFIG) $$b --corner $(CORNER) --samples 0 $(AT_ARG) || exit 1; done
+	  signoff sim $(CONFIG) $$b --corner $(SIM_CORNER) --samples 0 $(AT_ARG) || exit 1; done
 
 ## trim: the 5-bit code and residuals of each mismatch sample at typical
 trim:

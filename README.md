@@ -95,11 +95,15 @@ at code 0 and 1.3042 V at code 31, -79.9 and +76.5 mV from nominal, 5.0 mV a ste
 ## Commands
 
 - Test command (what CI runs): `make test` — pytest, then `signoff run signoff/vintor.toml`.
-- `make sim CORNER=ss_cold VDD=1.62 TEMP=-40`: the DC, AC, .noise and transient benches at one
-  corner.
+- `make sim CORNER=ss VDD=1.62 TEMP=-40`: the DC, AC, .noise and transient benches at one
+  corner (a corner's name, or a process alone, which takes that process's cold corner and its
+  passives at VDD and TEMP).
 - `make trim`: the 5-bit code and residuals of each of 30 mismatch samples at typical; a code at
   0 or 31 is reported as a range miss.
 - `make tc CORNER=ff_hot`: box TC after trim at one corner.
+- `make nominal`: the code of least box TC at typical and its Vout at 27 C, the nominal constant
+  in `ip/vintor_nominal.spi` (docs/nominal.md).
+- `make pnp`: the diode block alone beside the small pnp unit (design review, R6).
 - `make res`: regenerate the resistor block from its generator.
 - `make budget`, `make layout`, `make mc-long`, `make datasheet`: not built yet (they stop with
   an error and stand in `signoff/pending`).
