@@ -1,10 +1,11 @@
 * loop: loop gain of the whole circuit by double injection (Middlebrook) at vout, the break
 * between the amplifier's output and the vout net, with {cload} of load (benches/core_blocks.spi).
 * First the operating point: vout 1.10 to 1.34 V, both legs on and |a - b| under 10 mV (the
-* loop in control), else no figure is printed.
-* Prints tail_vsd_v and isink_ua (the operating point), then pm_deg, beta_ratio (v(b)/v(a) for
-* a small signal at vout, 1 Hz: negative over positive feedback) and a0_db (the amplifier's DC
-* gain: the loop gain at 1 Hz over beta- - beta+).
+* loop in control), else no figure is printed. Prints tail_vsd_v and isink_ua (the operating
+* point), then pm_deg, beta_ratio (v(b)/v(a) for a small signal at vout at 1 mHz: negative over
+* positive feedback), t0_db (the loop gain at 1 mHz) and a0_db (the amplifier's gain with its
+* real load: t0 over beta- - beta+). The voltage injection alone reads about 20 dB higher: the
+* stage-2 output resistance is about ten times the load's, which only the current injection sees.
 .include ip/vintor_ea.sp
 .include benches/core_blocks.spi
 .include benches/core_startup.spi
@@ -29,13 +30,13 @@ if ok eq 0
   quit 1
 end
 alter vinj acmag = 1
-ac dec 20 1 100meg
+ac dec 20 1m 100meg
 let tv = -v(vea)/v(vout)
 let ba = v(a)/v(vout)
 let bb = v(b)/v(vout)
 alter vinj acmag = 0
 alter iinj acmag = 1
-ac dec 20 1 100meg
+ac dec 20 1m 100meg
 let ti = -i(vinj)/(i(vinj) + 1)
 let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let mag = db(tl)
@@ -46,6 +47,8 @@ let pm = phc + 180
 echo "pm_deg = $&pm"
 let br = real(ac1.bb[0]/ac1.ba[0])
 echo "beta_ratio = $&br"
+let t0r = real(mag[0])
+echo "t0_db = $&t0r"
 let a0 = mag[0] - db(ac1.bb[0] - ac1.ba[0])
 let a0r = real(a0)
 echo "a0_db = $&a0r"
