@@ -73,9 +73,9 @@ with low R and C) and fixed-seed mismatch where a row asks. The table is the run
 
 The model_match row waits for the model; the two stretch rows are printed and gate nothing; the
 last seven rows are the project's own (signoff/vintor.toml). Beside the rows, from the same
-run's logs (schematic): amplifier DC gain (loop bench, a0_db) 97.8 dB at tt, 100.6 and
-104.5 dB at ss_cold and ff_cold, 78.1 dB at ss_hot and 57.2 dB at ff_hot (the plan asks 74 dB at
-every corner: listed); stage-2 sink (isink_ua) 21.6 uA at tt, 15.3 uA at ss_hot; tail Vsd
+run's logs (schematic): amplifier gain with its load (loop bench, a0_db, at 1 mHz) 97.8 dB at
+tt, 100.6 and 104.5 dB at ss_cold and ff_cold, 78.1 dB at ss_hot and 57.2 dB at ff_hot (the plan
+asks 74 dB at every corner: listed); loop gain (t0_db) 79.1 dB at tt, 38.4 dB at ff_hot; stage-2 sink (isink_ua) 21.6 uA at tt, 15.3 uA at ss_hot; tail Vsd
 0.101 V at ss_cold; loop crossover 114 to 252 kHz; start-up release (hold bench, DC) 0.957 V at
 ss_cold, 0.94 V at ff_cold, 0.82 V at tt, 0.63 V hot, against a hold level v* of 0.56, 0.46,
 0.43, 0.37 and 0.28 V (ss_cold, ff_cold, tt, ss_hot, ff_hot); on a 1 us ramp the kick lets go

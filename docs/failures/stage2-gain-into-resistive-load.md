@@ -12,8 +12,16 @@ Fix: stage 1 with a low-voltage cascode nfet mirror and lvt pfet cascodes on the
 stage-2 sink W/L = 32 and a stage-2 source of 24x the pbias diode. The whole run's loop bench
 prints a0_db of 97.8 dB at tt, 100.6 and 104.5 dB at the cold corners, 78.1 dB at ss_hot.
 
-Still short: 57.2 dB at ff_hot, where the lvt pfets' low |Vth| leaves the pair's cascodes
-in triode (0.1 V of Vsd). An lvt stage-2 sink lowered d2 and gave 73 dB there, but the tc
-bench at ff_hot went from 24 to 37 ppm/C and PSRR at code 31 from 55 to 47 dB, so it was not
-kept. The rows that the gain serves (tc_corner, psrr) hold at ff_hot; the plan's 74 dB there
-is listed in signoff/pending.
+Still short: 57.2 dB at ff_hot (loop gain t0_db 38.4 dB), where the lvt pfets' low |Vth|
+leaves the pair's cascodes in triode: 0.09 V of Vsd against a Vdsat of 0.15 V, with d2 held at
+0.54 V by the stage-2 sink's VGS. Tried, each in a copy, with the whole set of benches at the
+five corners:
+- an lvt stage-2 sink (d2 about 0.1 V lower): a0 73 dB at ff_hot, but tc_corner at ff_hot 37 to
+  44 ppm/C (from 21) and psrr at code 31 46 to 47 dB (from 55);
+- a stage-2 sink of W 256, L 2 (d2 about 0.06 V lower): a0 70 dB at ff_hot, tc_corner 38.7 ppm/C
+  and psrr 47.1 dB there;
+- vcp one lvt diode narrower or four times wider: a0 at ff_hot 54.6 and 57.8 dB.
+The two that lower d2 move it away from d1 (0.53 V at ff_hot), which unbalances stage 1; the
+likely path is the tail current's change with temperature and supply, seen through that
+imbalance, but no run isolates it yet. Not kept. The rows that the gain serves (tc_corner,
+psrr) hold at ff_hot; the plan's 74 dB there is listed in signoff/pending.
