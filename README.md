@@ -3,10 +3,10 @@
 Vintor is a 1.23 V bandgap reference IP on SKY130 (sky130A) for the core-rail LDOs and the
 supply-droop monitor of an inference accelerator, whose rails and droop codes take its noise
 directly. It is a Kuijk core whose two-stage error amplifier drives both diode-resistor legs
-directly, with no mirrors, run at I1 = 2*I2 (7.3 and 3.65 uA) to lower the noise gain to about 9; a pfet_01v8_lvt
-input pair sized for offset and flicker; a bias taken from Vout; a bleed-and-kick start-up; and a
-5-bit trim of the PTAT resistor, 5.0 mV a step. Supply 1.62 to 1.98 V through 10 ohm,
--40 to 125 C, load 10 pF + 100 kohm. Nominal Vout is 1.2277 V (docs/nominal.md).
+directly, with no mirrors, run at I1 = 2*I2 (7.3 and 3.65 uA) to lower the noise gain to about
+9; a pfet_01v8_lvt input pair sized for offset and flicker; a bias taken from Vout; a bleed-and-
+kick start-up; and a 5-bit trim of the PTAT resistor, 5.0 mV a step. Supply 1.62 to 1.98 V
+through 10 ohm, -40 to 125 C, load 10 pF + 100 kohm. Nominal Vout is 1.2277 V (docs/nominal.md).
 
 ## Block diagram
 
@@ -33,9 +33,10 @@ input pair sized for offset and flicker; a bias taken from Vout; a bleed-and-kic
 
 Vout = VEB1(I1) + (R2/R3) VT ln(8 R2/R1); the amplifier holds a = b. Files: `ip/` one block a
 file (hand-written SPICE, reasons for sizes beside the devices; `ip/vintor_res.sp` is generated
-by `ip/gen_vintor_res.py`), `benches/` plain ngspice decks and the two command benches,
-`vintor/` the Python (ngspice through libngspice, parsing, box TC, noise integration, settling,
-bisection), `tests/` pytest, `signoff/` the configuration, the locked limits and the pending list,
+by `ip/gen_vintor_res.py`), `benches/` plain ngspice decks and the command benches (trim, tc,
+nominal), `vintor/` the Python (ngspice through libngspice, parsing, box TC, noise integration,
+settling, bisection), `tests/` pytest with its own inputs in `tests/cases/` and the planted
+fault in `tests/faults/`, `signoff/` the configuration, the locked limits and the pending list,
 `docs/` the review table, the nominal's run and the design-failure notes.
 
 ## Results
@@ -75,8 +76,8 @@ The model_match row waits for the model; the two stretch rows are printed and ga
 last seven rows are the project's own (signoff/vintor.toml). Beside the rows, from the same
 run's logs (schematic): amplifier gain with its load (loop bench, a0_db, at 1 mHz) 97.8 dB at
 tt, 100.6 and 104.5 dB at ss_cold and ff_cold, 78.1 dB at ss_hot and 57.2 dB at ff_hot (the plan
-asks 74 dB at every corner: listed); loop gain (t0_db) 79.1 dB at tt, 38.4 dB at ff_hot; stage-2 sink (isink_ua) 21.6 uA at tt, 15.3 uA at ss_hot; tail Vsd
-0.101 V at ss_cold; loop crossover 114 to 252 kHz; start-up release (hold bench, DC) 0.957 V at
+asks 74 dB at every corner: listed); loop gain (t0_db) 79.1 dB at tt, 38.4 dB at ff_hot;
+stage-2 sink (isink_ua) 21.6 uA at tt, 15.3 uA at ss_hot; tail Vsd 0.101 V at ss_cold; loop crossover 114 to 252 kHz; start-up release (hold bench, DC) 0.957 V at
 ss_cold, 0.94 V at ff_cold, 0.82 V at tt, 0.63 V hot, against a hold level v* of 0.56, 0.46,
 0.43, 0.37 and 0.28 V (ss_cold, ff_cold, tt, ss_hot, ff_hot); on a 1 us ramp the kick lets go
 at 1.04 V at ss_cold (startup bench); trim range at tt (psrr bench's operating point) 1.1478 V
