@@ -4,8 +4,8 @@ Vintor is a 1.23 V bandgap reference IP on SKY130 (sky130A) for the core-rail LD
 supply-droop monitor of an inference accelerator, whose rails and droop codes take its noise
 directly. It is a Kuijk core whose two-stage error amplifier drives both diode-resistor legs
 directly, with no mirrors, run at I1 = 2*I2 (7.3 and 3.65 uA) to lower the noise gain to about
-9; a pfet_01v8_lvt input pair sized for offset and flicker; a bias taken from Vout; a bleed-and-
-kick start-up; and a 5-bit trim of the PTAT resistor, 5.0 mV a step. Supply 1.62 to 1.98 V
+9; a pfet_01v8_lvt input pair sized for offset and flicker; a bias taken from Vout; a
+bleed-and-kick start-up; and a 5-bit trim of the PTAT resistor, 5.0 mV a step. Supply 1.62 to 1.98 V
 through 10 ohm, -40 to 125 C, load 10 pF + 100 kohm. Nominal Vout is 1.2277 V (docs/nominal.md).
 
 ## Block diagram
