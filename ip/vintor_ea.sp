@@ -11,16 +11,17 @@
 xmt    tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=1 as=36.25 ad=36.25 ps=250.58 pd=250.58
 xpair  tail inn inp p1 p2 vintor_pair
 * pair cascodes (lvt, wells at the tail): the pair's drains sit at vcp + Vsg, 0.2 to 0.3 V under
-* the tail, and the cascodes lift stage 1's output resistance; together with the nfet cascodes
-* stage 1 gives about 65 dB. vcp = 0.2 to 0.35 V keeps both in saturation from -40 to 125 C.
+* the tail, and the cascodes lift stage 1's output resistance; with the nfet cascodes stage 1
+* gives about 77 dB at tt. vcp runs from about 0.29 V (ff_hot) to 0.48 V (ss_cold). At ff_hot
+* these cascodes have 0.09 V, under their Vdsat, and stage 1 falls to about 37 dB.
 xmc1   d1 vcp p1 tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xmc2   d2 vcp p2 tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 * nfet mirror, low-voltage cascode with degenerated lvt devices. The mirror devices run in
 * weak inversion (W/L = 8, low VGS: d1 stays near 0.5 V at 125 C, where the input common mode
 * is 0.56 V) over 18 kohm each (0.1 V at 5.5 uA): gm*R of about 3 cuts their noise current by
 * about 10 in power, so that the mirror adds far less than the pair; the large gate area
-* (512 um^2 each) keeps their flicker low. The cascodes lift the output resistance at d2, so
-* stage 1 gives 60 dB or more; d2 sits at d1 = VGS(M3) + 0.1 V.
+* (512 um^2 each) keeps their flicker low. The cascodes lift the output resistance at d2;
+* d1 = VGS(M3) + 0.1 V, and the stage-2 sink holds d2 within a few mV of it.
 xm3    n3 d1 m3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xm4    n4 d1 m4 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xr3    m3 vss vss sky130_fd_pr__res_high_po w=1 l=55
