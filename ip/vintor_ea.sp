@@ -4,9 +4,10 @@
 * the nfet common-source stage 2 turns it back: out rises with inp - inn.
 * Stage 2: nfet common source sinking, pfet source (from pbias) feeding vout, the legs, the
 * load and Rb. Miller Cc is MIM (a MOS cap sits in depletion at ss_cold); Rz is a kit resistor.
-* Currents at tt: tail 11 uA (5x the pbias diode), stage-2 source 52 uA (24x), sink about 20 uA.
+* Currents at tt (psrr bench's operating point): tail 9.8 uA (5x the pbias diode), stage-2
+* source 47 uA (24x), sink 22 uA, cascode bias 1.1 uA.
 .subckt vintor_ea vdd vss inp inn out pbias
-* tail: weak inversion (W/L = 125 at about 11 uA) so it saturates within about 80 mV at ss_cold,
+* tail: weak inversion (W/L = 125 at about 10 uA) so it saturates within about 80 mV at ss_cold,
 * where the pair's source sits at 1.5 V on a 1.62 V supply
 xmt    tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=1 as=36.25 ad=36.25 ps=250.58 pd=250.58
 xpair  tail inn inp p1 p2 vintor_pair
@@ -21,15 +22,15 @@ xmc2   d2 vcp p2 tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.5
 * is 0.56 V) over 18 kohm each (0.1 V at 5.5 uA): gm*R of about 3 cuts their noise current by
 * about 10 in power, so that the mirror adds far less than the pair; the large gate area
 * (512 um^2 each) keeps their flicker low. The cascodes lift the output resistance at d2;
-* d1 = VGS(M3) + 0.1 V, and the stage-2 sink holds d2 within a few mV of it.
+* d1 = VGS(M3) + 0.1 V, and the stage-2 sink holds d2 within about 20 mV of it.
 xm3    n3 d1 m3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xm4    n4 d1 m4 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xr3    m3 vss vss sky130_fd_pr__res_high_po w=1 l=55
 xr4    m4 vss vss sky130_fd_pr__res_high_po w=1 l=55
 xm3c   d1 vcn n3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xm4c   d2 vcn n4 vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* cascode bias: about 1.2 uA from pbias through two diodes in series. The lower one (lvt, wide)
-* gives vcp, one lvt gate drop in weak inversion (0.2 to 0.4 V); the upper one adds an nfet VGS
+* cascode bias: about 1.1 uA from pbias through two diodes in series. The lower one (lvt, wide)
+* gives vcp, one lvt gate drop in weak inversion (0.29 to 0.48 V); the upper one adds an nfet VGS
 * for vcn, which leaves M3 and M4 a Vds of 0.15 to 0.3 V under the nfet cascodes.
 xmcp   vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58
 xmcn   vcn vcn vcp vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
