@@ -1,14 +1,14 @@
 * vintor_pnp: the Kuijk core's diodes. Q1 (1 unit, node a) and Q2 (8 units, node e2), arranged
 * as a 3x3 common centroid with Q1 in the centre and a ring of 16 dummies around it.
-* Unit: sky130_fd_pr__pnp_05v5_W3p40L3p40. Its knee (IKF 0.39 mA) keeps Q1 clean at 8 uA, and its
+* Unit: sky130_fd_pr__pnp_05v5_W3p40L3p40. Its knee (IKF 0.39 mA) keeps Q1 clean at 7.3 uA, and its
 * Is mismatch is 0.13 of the small unit's; its base-current flicker is the largest noise term
 * and is budgeted (architecture, Budgets). Every unit is its own instance, so that each takes
 * its own mismatch draw. Ports: c b e of the kit device; base and collector at vss.
 * Wire loads are estimates while the block is undrawn: about 30 fF on a, 60 fF on e2.
 .subckt vintor_pnp a e2 vss
-* Q1: one unit at I1 = 8 uA (centre of the 3x3)
+* Q1: one unit at I1 = 7.3 uA at tt (centre of the 3x3)
 xq1    vss vss a  sky130_fd_pr__pnp_05v5_W3p40L3p40
-* Q2: eight units at I2/8 = 0.5 uA each (the 3x3 around Q1)
+* Q2: eight units at I2/8 = 0.46 uA each (the 3x3 around Q1)
 xq2_1  vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_2  vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_3  vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,4 +1,4 @@
-* vintor_startup: bleed and kick. A bleed (two long pfets, gates at vss, a fraction of a uA)
+* vintor_startup: bleed and kick. A bleed (two long pfets in series, gates at vss, a small current)
 * pulls the sense node k up; the sense stack (two nfet_01v8_lvt, the upper one gated by vout)
 * pulls it down once vout passes two lvt gate-source drops: 0.96 V (DC) at ss_cold, 0.63 V at
 * 125 C, tracking the hold level v* of the vout-fed bias (which follows the bias's nfet VGS).
