@@ -13,11 +13,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from vintor.bench import BenchEnv, Fixture, emit, run_main  # noqa: E402
+from vintor.bench import SWEEP_TEMPS, BenchEnv, Fixture, emit, run_main  # noqa: E402
 from vintor.errors import SimError  # noqa: E402
 from vintor.measure import boxtc  # noqa: E402
 
-TEMPS = tuple(range(-40, 126, 5))
 CODES = tuple(range(10, 23))
 VDD = 1.8
 T_NOMINAL = 27.0
@@ -29,8 +28,8 @@ def main():
     table = {}
     for code in CODES:
         v27 = fixture.working_op(VDD, code, T_NOMINAL)
-        vouts = [fixture.working_op(VDD, code, temp) for temp in TEMPS]
-        table[code] = (boxtc(TEMPS, vouts, v27), v27)
+        vouts = fixture.vout_over_temperature(VDD, code)
+        table[code] = (boxtc(SWEEP_TEMPS, vouts, v27), v27)
         print(f"nominal: code {code}: box TC {table[code][0]:.2f} ppm/C, "
               f"Vout(27 C) {v27:.5f} V", file=sys.stderr)
     best = min(table, key=lambda c: table[c][0])

@@ -3,7 +3,6 @@
 * at e2; the same currents drive one W0p68L0p68 unit and eight of them. Prints, per unit type:
 * VEB1 and dVEB at 27 C, the bow of dVEB(T) from the straight line through its -40 and 125 C
 * values (mV), and the rms noise at node a from 10 Hz to 100 kHz (.noise, uVrms).
-.include ip/vintor_ea.sp
 vss vss 0 0
 xdut a e2 vss vintor_pnp
 i1 vss a dc 8u ac 1

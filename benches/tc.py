@@ -11,12 +11,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from vintor.bench import BenchEnv, Fixture, emit, run_main  # noqa: E402
+from vintor.bench import SWEEP_TEMPS, BenchEnv, Fixture, emit, run_main  # noqa: E402
 from vintor.measure import boxtc  # noqa: E402
 from vintor.nominal import read_vnom  # noqa: E402
 from vintor.trimflow import trim_at_nominal  # noqa: E402
-
-TEMPS = tuple(range(-40, 126, 5))
 
 
 def main():
@@ -24,10 +22,10 @@ def main():
     vnom = read_vnom(env.root / "ip" / "vintor_nominal.spi")
     fixture = Fixture(env, f"tc {env.label}")
     result = trim_at_nominal(fixture, vnom)
-    vouts = [fixture.working_op(env.vdd, result.code, temp) for temp in TEMPS]
-    rows = " ".join(f"{t}:{v:.5f}" for t, v in zip(TEMPS, vouts))
+    vouts = fixture.vout_over_temperature(env.vdd, result.code)
+    rows = " ".join(f"{t}:{v:.5f}" for t, v in zip(SWEEP_TEMPS, vouts))
     print(f"tc: code {result.code}, vout(T) {rows}", file=sys.stderr)
-    emit("tc_ppm", boxtc(TEMPS, vouts, vnom))
+    emit("tc_ppm", boxtc(SWEEP_TEMPS, vouts, vnom))
     emit("vout_min_v", min(vouts))
     emit("vout_max_v", max(vouts))
 

@@ -32,6 +32,9 @@ VOUT_MAX = 1.34
 LEG_DROP_MIN = 0.2  # v(vout) - v(xdut.a) across R1
 LOOP_ERR_MAX = 0.01  # |v(xdut.a) - v(xdut.b)|: offset-sized when the loop holds
 
+# the temperature sweep of the tc and nominal benches: -40 to 125 C, both ends, 5 C steps
+SWEEP_TEMPS = tuple(range(-40, 126, 5))
+
 
 @dataclass(frozen=True)
 class BenchEnv:
@@ -167,6 +170,10 @@ class Fixture:
                 f"a = {a:.4f} V, b = {b:.4f} V (need vout in {VOUT_MIN}..{VOUT_MAX} V, "
                 f"a < vout - {LEG_DROP_MIN} V and |a - b| <= {LOOP_ERR_MAX} V)")
         return vout
+
+    def vout_over_temperature(self, vdd, code, temps=SWEEP_TEMPS):
+        """Vout at each temperature of the sweep, each a working operating point."""
+        return [self.working_op(vdd, code, temp) for temp in temps]
 
 
 def emit(name, value):
