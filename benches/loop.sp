@@ -2,10 +2,11 @@
 * between the amplifier's output and the vout net, with {cload} of load (benches/core_blocks.spi).
 * First the operating point: vout 1.10 to 1.34 V, both legs on and |a - b| under 10 mV (the
 * loop in control), else no figure is printed. Prints tail_vsd_v and isink_ua (the operating
-* point), then pm_deg, beta_ratio (v(b)/v(a) for a small signal at vout at 1 mHz: negative over
-* positive feedback), t0_db (the loop gain at 1 mHz) and a0_db (the amplifier's gain with its
-* real load: t0 over beta- - beta+). The voltage injection alone reads about 20 dB higher: the
-* stage-2 output resistance is about ten times the load's, which only the current injection sees.
+* point) and pair_vsd_v (the smaller Vsd of the pair's two sides), then pm_deg, beta_ratio
+* (v(b)/v(a) for a small signal at vout at 1 mHz: negative over positive feedback), t0_db (the
+* loop gain at 1 mHz) and a0_db (the amplifier's gain with its real load: t0 over beta- -
+* beta+). The voltage injection alone reads about 20 dB higher: the stage-2 output resistance
+* is about ten times the load's, which only the current injection sees.
 .include ip/vintor_ea.sp
 .include benches/core_blocks.spi
 .include benches/core_startup.spi
@@ -21,9 +22,11 @@ op
 let ok = 0
 let ok = (v(vout) gt 1.10) and (v(vout) lt 1.34) and (v(vout) - v(a) gt 0.2) and (v(vout) - v(b) gt 0.2) and (abs(v(a) - v(b)) lt 0.01)
 let tail_vsd = v(vdd) - v(xea.tail)
-let isink = @m.xea.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
+let pair_vsd = min(v(xea.tail) - v(xea.p1), v(xea.tail) - v(xea.p2))
+let isink = @m.xea.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 echo "vout_op_v = $&v(vout)"
 echo "tail_vsd_v = $&tail_vsd"
+echo "pair_vsd_v = $&pair_vsd"
 echo "isink_ua = $&isink"
 if ok eq 0
   echo "loop: dead operating point, no figure"

@@ -1,7 +1,7 @@
 * startup: the whole circuit powers up from a {tramp} supply ramp through 10 ohm into
 * 10 pF + 100 kohm, from all nodes at 0 V. Prints vout_v (Vout at the end of the run),
-* v_release_v (Vout when the kick lets go: the start-up's sense node k falls through half the
-* supply), ikick_ua (once started: |I| into vout + |I| into a + |I| into pbias from the start-up,
+* v_release_v (Vout when the kick lets go: the start-up's sense node k falls, for the last
+* time, through half the present supply, v(vdd)/2 as it ramps, not half the final one), ikick_ua (once started: |I| into vout + |I| into a + |I| into pbias from the start-up,
 * averaged over the last 20 us), its parts ikick_a_ua (into a) and ikick_vp_ua (into vout and
 * pbias) and, through benches/startup_post.py, t_settle_us.
 .include ip/vintor_ea.sp
@@ -12,9 +12,10 @@
 .param code=16
 .param cload=10p
 vsup sup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* half the present supply, for the release measure (bench only)
+evh vh 0 vdd 0 0.5
 .csparam tend = {tramp + 150e-6}
 .csparam tavg = {tramp + 130e-6}
-.csparam vhalf = {0.5*vdd}
 .control
 set num_threads=1
 option method=gear
@@ -30,7 +31,7 @@ let ikick_a = abs(ika)*1e6
 let ikick_vp = (abs(ikv) + abs(ikp))*1e6
 echo "ikick_a_ua = $&ikick_a"
 echo "ikick_vp_ua = $&ikick_vp"
-meas tran v_release_v find v(vout) when v(xsu.k)=$&vhalf fall=last
+meas tran v_release_v find v(vout) when v(xsu.k)=v(vh) fall=last
 wrdata startup.txt v(vout) v(vdd)
 .endc
 .end

@@ -13,7 +13,7 @@ op
 let ok = 0
 let ok = (v(vout) gt 1.10) and (v(vout) lt 1.34) and (v(vout) - v(xdut.a) gt 0.2) and (v(vout) - v(xdut.b) gt 0.2) and (abs(v(xdut.a) - v(xdut.b)) lt 0.01)
 let tail_vsd = v(vdd) - v(xdut.xea.tail)
-let isink = @m.xdut.xea.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
+let isink = @m.xdut.xea.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 echo "vout_op_v = $&v(vout)"
 echo "tail_vsd_v = $&tail_vsd"
 echo "isink_ua = $&isink"

@@ -21,7 +21,7 @@ rt2  t2 0 1k
 rt1  t1 0 1k
 rt0  t0 0 1k
 * one unit of the core's resistor array, body at vss, 1 V across it
-xru  ru vss vss sky130_fd_pr__res_high_po w=1 l=5
+xru  ru vss vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 vru  ru 0 dc 1
 .csparam vhi = {vnom}
 .csparam vlo = {vnom - 1m}

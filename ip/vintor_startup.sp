@@ -1,6 +1,6 @@
 * vintor_startup: bleed and kick. A bleed (two long pfets in series, gates at vss, a small current)
 * pulls the sense node k up; the sense stack (two nfet_01v8_lvt, the upper one gated by vout)
-* pulls it down once vout passes two lvt gate-source drops: 0.96 V (DC) at ss_cold, 0.63 V at
+* pulls it down once vout passes two lvt gate-source drops: 0.95 V (DC) at ss_cold, 0.63 V at
 * 125 C, tracking the hold level v* of the vout-fed bias (which follows the bias's nfet VGS).
 * While k is high the kick is fully on: it pulls pbias (tail and stage-2 source on), pushes
 * current into node a (a far above b, so the amplifier drives vout up whatever the sign of its
@@ -12,11 +12,14 @@
 * bleed
 xmb1  kb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmb2  k   vss kb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* sense: two lvt gate-source drops in deep weak inversion; W/L = 27 puts the level (DC) at
-* 0.96 V at ss_cold, inside the plan's window of 0.95 to 1.05 V there, and at 0.63 V at 125 C,
-* 0.27 V or more above the bias's hold level v* (hold bench)
-xms1  k   vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=27 l=1 as=7.83 ad=7.83 ps=54.58 pd=54.58
-xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=1 as=7.83 ad=7.83 ps=54.58 pd=54.58
+* sense: two lvt gate-source drops in deep weak inversion; W/L = 29 puts the level (DC) at
+* 0.952 V at ss_cold, inside the plan's window of 0.95 to 1.05 V there, at 1.046 V at fs,
+* -40 C, 1.98 V, the highest of the crossings (slow sense nfets, fast bleed pfets, the bleed
+* at its strongest), and at 0.63 V at 125 C, 0.25 V or more above the bias's hold level v*
+* (hold bench). The bleed's spread (0.38 to 1.18 uA at -40 C over skew and supply) moves the
+* level by about 95 mV, nearly the whole window (docs/failures/release-window-at-crossings.md)
+xms1  k   vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 as=8.41 ad=8.41 ps=58.58 pd=58.58
+xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=1 as=8.41 ad=8.41 ps=58.58 pd=58.58
 * inverter: kn low while the kick is on
 xmip  kn k vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmin  kn k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
