@@ -12,7 +12,12 @@ PYTHON  ?= python3
 SIM_CORNER := $(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,$(CORNER))
 AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim trim tc pnp nominal test budget layout mc-long datasheet res
+# every configuration in signoff/ (the include files, *.limits.toml, *.library.toml and
+# *.benches.toml, are parts of them, not configurations)
+CONFIGS := $(sort $(filter-out %.limits.toml %.library.toml %.benches.toml,$(wildcard signoff/*.toml)))
+
+.PHONY: sim trim tc pnp nominal test budget layout layout-png signoff mc-long datasheet res \
+	crossings
 
 ## sim: the DC, AC, .noise and transient benches at one corner, e.g.
 ##      make sim CORNER=ss VDD=1.62 TEMP=-40
@@ -38,14 +43,33 @@ nominal:
 pnp:
 	signoff sim $(CONFIG) pnp --corner $(CORNER)
 
-## test: the README's test command: unit tests, then the whole sign-off run
-test:
+## layout: the drawn core (pnp array, resistor row, input pair) into build/layout/
+layout:
+	$(PYTHON) layout/core.py build/layout
+
+## layout-png: the small pictures of the drawn leaves in docs/ (generated: layout/png.py)
+layout-png: layout
+	$(PYTHON) layout/png.py build/layout docs
+
+## signoff: `signoff run` whole on every configuration in signoff/; each one's verdict is
+## printed, and the target fails if any of them failed
+signoff: layout
+	@fail=0; for c in $(CONFIGS); do echo "==== signoff run $$c"; \
+	  signoff run $$c || fail=1; done; exit $$fail
+
+## test: the README's test command: the layout from source, unit tests, then the whole
+## sign-off run on every configuration
+test: layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory signoff
+
+## crossings: the crossings scan, outside CI (docs/crossings.md)
+crossings:
+	bash runs/crossings/scan.sh
 
 ## res: regenerate ip/vintor_res.sp from its generator
 res:
 	$(PYTHON) ip/gen_vintor_res.py
 
-budget layout mc-long datasheet:
+budget mc-long datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -2,4 +2,4 @@
 * (specification, The brief; architecture, Budgets). Written once here and read by every bench
 * and script that needs it (decks .include this file; vintor/nominal.py parses it).
 * Source: schematic, the nominal bench (`make nominal`), run recorded in docs/nominal.md.
-.param vnom = 1.2277
+.param vnom = 1.2275

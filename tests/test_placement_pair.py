@@ -1,7 +1,7 @@
 """Placement of vintor_pair, read from the built GDS (design review, D1; architecture, Drawn core).
 
 DRC, LVS and the offset row are blind to where the fingers sit (LVS merges the parallel fingers
-and drops the shorted dummies), so this test reads the geometry that layout/pair.py writes and
+and drops the shorted dummies), so this test reads the geometry that layout/core.py writes and
 checks the arrangement itself, not the placement table:
   - eighteen gate stripes (poly over diffusion), each W = 60 um by L = 5 um;
   - each stripe's gate traced through the metal to its labelled track: g1 (side A), g2 (side B),
@@ -11,7 +11,7 @@ checks the arrangement itself, not the placement table:
   - the centroids of the A and the B stripes equal, at the centre of the row;
   - one n-well under all eighteen stripes, and a substrate tap outside it labelled vss.
 
-The GDS is built afresh into a temporary folder by running layout/pair.py, or read from the
+The GDS is built afresh into a temporary folder by running layout/core.py, or read from the
 path in VINTOR_PAIR_GDS when that is set. A GDS that is missing or unreadable fails the test.
 """
 import os
@@ -42,9 +42,9 @@ def gds(tmp_path_factory):
         path = Path(given)
     else:
         out = tmp_path_factory.mktemp("layout")
-        run = subprocess.run([sys.executable, str(ROOT / "layout" / "pair.py"), str(out)],
+        run = subprocess.run([sys.executable, str(ROOT / "layout" / "core.py"), str(out)],
                              cwd=ROOT, capture_output=True, text=True, timeout=300)
-        assert run.returncode == 0, f"layout/pair.py failed:\n{run.stdout}\n{run.stderr}"
+        assert run.returncode == 0, f"layout/core.py failed:\n{run.stdout}\n{run.stderr}"
         path = out / f"{CELL}.gds"
     assert path.is_file(), f"no GDS at {path}"
     return path

@@ -11,27 +11,23 @@ and met3 (with their cuts) to the port labels a, e2 and vss of the top cell, and
 - all sixteen units of the outer ring are dummies: emitter on vss;
 - every unit's base and collector rings on vss, and a, e2, vss three distinct nets.
 
-A second test draws a slipped table (Q1 swapped with a corner dummy) with layout/pnp.py and
-requires the check to reject it, so that the check cannot pass vacuously.
+A second test draws a slipped table (Q1 swapped with a corner dummy) with layout/core.py's
+draw_pnp and requires the check to reject it, so that the check cannot pass vacuously.
 """
+import importlib.util
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from layout_nets import METALS, PortNets
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "pnp.py"
+SCRIPT = ROOT / "layout" / "core.py"
 UNIT = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 GRID = 5
 TOL = 5  # dbu (nm) for positions and the centroid
 
-# drawing layer, and the label layer that names a port on it
-METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20)}
-CUTS = {"mcon": ((67, 44), "li1", "met1"), "via1": ((68, 44), "met1", "met2"),
-        "via2": ((69, 44), "met2", "met3")}
-LABELS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
 PORTS = ("a", "e2", "vss")
 
 
@@ -74,42 +70,11 @@ def inspect(gds):
             continue
         for t in inst.cell_inst.each_cplx_trans():
             places.append({k: t * p for k, p in probes.items()})
-    # port labels of the top cell only (the kit cell's own labels are not ports)
-    labels = []
-    for (ln, dt), metal in LABELS.items():
-        for s in top.shapes(layout.layer(ln, dt)).each():
-            if s.is_text() and s.text.string in PORTS:
-                labels.append((s.text.string, metal, s.text.trans.disp))
-    # flatten a copy and extract the nets of li1 up to met3
+    # flatten a copy; the nets of li1 up to met3 and the port labels of the top cell
     top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regions = {m: l2n.make_layer(layout.layer(*ld), m) for m, ld in METALS.items()}
-    for m in regions.values():
-        l2n.connect(m)
-    for name, (ld, lo, hi) in CUTS.items():
-        cut = l2n.make_layer(layout.layer(*ld), name)
-        l2n.connect(cut)
-        l2n.connect(regions[lo], cut)
-        l2n.connect(cut, regions[hi])
-    l2n.extract_netlist()
-
-    def net_at(metal, point):
-        net = l2n.probe_net(regions[metal], db.Point(round(point.x), round(point.y)))
-        return None if net is None else net.cluster_id
-
-    port_net = {}
-    for name, metal, point in labels:
-        nid = net_at(metal, point)
-        if nid is None:
-            problems.append(f"label {name} on {metal} touches no {metal}")
-        elif port_net.setdefault(name, nid) != nid:
-            problems.append(f"labels {name} sit on more than one net")
-    for name in PORTS:
-        if name not in port_net:
-            problems.append(f"no port label {name}")
-    if len(set(port_net.values())) != len(port_net):
-        problems.append(f"ports share a net: {sorted(port_net)}")
-    by_net = {nid: name for name, nid in port_net.items()}
+    nets = PortNets(layout, top, PORTS)
+    problems += nets.problems
+    net_at, by_net = nets.net_at, nets.name_of
     units = []
     for p in places:
         units.append({"x": p["e"].x, "y": p["e"].y,
@@ -165,11 +130,22 @@ def check(gds):
     return problems
 
 
+def draw(gds, table=None):
+    """Draw the array with layout/core.py's draw_pnp, from its own table or a given one."""
+    spec = importlib.util.spec_from_file_location("vintor_layout_core", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    layout = db.Layout()
+    module.draw_pnp(layout, table or module.PLACEMENT)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+
+
 def built_gds():
-    """The GDS that signoff judges; drawn by layout/pnp.py if it is not there yet."""
+    """The GDS that signoff judges; drawn by layout/core.py if it is not there yet."""
     gds = Path(os.environ.get("VINTOR_PNP_GDS", ROOT / "build/layout/vintor_pnp.gds"))
     if not gds.exists():
-        subprocess.run([sys.executable, str(SCRIPT), "--out", str(gds)], check=True, cwd=ROOT)
+        draw(gds)
     return gds
 
 
@@ -180,11 +156,8 @@ def test_pnp_placement():
 
 def test_pnp_placement_check_catches_a_slip(tmp_path):
     """Q1 swapped with the top-left corner dummy: the check must reject it."""
-    table = tmp_path / "slipped.txt"
-    table.write_text("ADDDD\nDBBBD\nDBDBD\nDBBBD\nDDDDD\n")
     gds = tmp_path / "slipped.gds"
-    subprocess.run([sys.executable, str(SCRIPT), "--table", str(table), "--out", str(gds)],
-                   check=True, cwd=ROOT)
+    draw(gds, ["ADDDD", "DBBBD", "DBDBD", "DBBBD", "DDDDD"])
     problems = check(gds)
     assert any("not at the centre" in p for p in problems), problems
     assert any("not vss (not a dummy)" in p for p in problems), problems

@@ -1,7 +1,7 @@
 """The arrangement of the drawn resistor row (architecture, Drawn core), read from its GDS.
 
 DRC and LVS are blind to placement (design review, D1): LVS merges series and parallel units and
-drops shorted dummies wherever they sit. So this test reads a GDS drawn by layout/res.py (into a
+drops shorted dummies wherever they sit. So this test reads a GDS drawn by layout/core.py (into a
 temporary folder, or the file that $VINTOR_RES_GDS names), and from its geometry alone:
 
 - finds the unit resistors as the poly resistor body markers (66/13), which must stand as
@@ -17,7 +17,7 @@ and checks: 130 stripes; two dummies at each end of the row and none elsewhere; 
 and R3 10 units; the centroid of each of R1, R2 and R3 within half a stripe pitch of the row's
 centre.
 
-A second test draws a slipped table with layout/res.py (an R3 unit swapped with the outermost
+A second test draws a slipped table with layout/core.py (an R3 unit swapped with the outermost
 r2a unit, which LVS would still pass) and requires the check to reject it, so that the check
 cannot pass vacuously.
 """
@@ -30,17 +30,16 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout_nets import PortNets
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "res.py"
+SCRIPT = ROOT / "layout" / "core.py"
 CELL = "vintor_res"
 STRIPES = 130
 COUNTS = {"R1": 34, "R2": 82, "R3": 10}
 
 BODY = (66, 13)    # poly resistor body marker
 POLY = (66, 20)
-METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20)}
-CUTS = {"mcon": ((67, 44), "li1", "met1"), "via1": ((68, 44), "met1", "met2")}
-LABELS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2"}
 PORTS = ("vout", "a", "b", "e2", "s0", "s1", "s2", "s3", "s4", "vss")
 R2_PORTS = {"vout", "s4", "s3", "s2", "s1", "s0", "b"}
 
@@ -89,39 +88,11 @@ def inspect(gds):
         heads.append((db.Point(b.center().x, (b.top + s.top) // 2),
                       db.Point(b.center().x, (s.bottom + b.bottom) // 2)))
 
-    # nets of li1, met1 and met2 with their cuts, hierarchically from the top cell
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    regions = {m: l2n.make_layer(layout.layer(*ld), m) for m, ld in METALS.items()}
-    for m in regions.values():
-        l2n.connect(m)
-    for name, (ld, lo, hi) in CUTS.items():
-        cut = l2n.make_layer(layout.layer(*ld), name)
-        l2n.connect(cut)
-        l2n.connect(regions[lo], cut)
-        l2n.connect(cut, regions[hi])
-    l2n.extract_netlist()
-
-    def net_at(metal, point):
-        net = l2n.probe_net(regions[metal], point)
-        return None if net is None else net.cluster_id
-
-    # port labels of the top cell only
-    port_net = {}
-    for ld, metal in LABELS.items():
-        for s in top.shapes(layout.layer(*ld)).each():
-            if not s.is_text() or s.text.string not in PORTS:
-                continue
-            name, nid = s.text.string, net_at(metal, s.text.trans.disp)
-            if nid is None:
-                problems.append(f"label {name} on {metal} touches no {metal}")
-            elif port_net.setdefault(name, nid) != nid:
-                problems.append(f"labels {name} sit on more than one net")
-    for name in PORTS:
-        if name not in port_net:
-            problems.append(f"no port label {name}")
-    if len(set(port_net.values())) != len(port_net):
-        problems.append(f"two ports share a net: {sorted(port_net)}")
-    name_of = {nid: name for name, nid in port_net.items()}
+    # nets of li1 up to met3 with their cuts, hierarchically from the top cell, and the port
+    # labels of the top cell only
+    nets = PortNets(layout, top, PORTS)
+    problems += nets.problems
+    net_at, name_of = nets.net_at, nets.name_of
 
     stripes = []
     for x, (pt, pb) in zip(xs, heads):
@@ -210,8 +181,8 @@ def check(gds):
 
 
 def draw(stripes, tracks, out):
-    """Draw the row with layout/res.py's own drawing from a given table, into `out`."""
-    spec = importlib.util.spec_from_file_location("vintor_layout_res", SCRIPT)
+    """Draw the row with layout/core.py's own drawing from a given table, into `out`."""
+    spec = importlib.util.spec_from_file_location("vintor_layout_core", SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     layout = db.Layout()
@@ -222,7 +193,7 @@ def draw(stripes, tracks, out):
 
 @pytest.fixture(scope="module")
 def built_gds(tmp_path_factory):
-    """$VINTOR_RES_GDS, or the GDS that `layout/res.py` writes now."""
+    """$VINTOR_RES_GDS, or the GDS that `layout/core.py` writes now."""
     if os.environ.get("VINTOR_RES_GDS"):
         return Path(os.environ["VINTOR_RES_GDS"])
     out = tmp_path_factory.mktemp("layout")
@@ -242,7 +213,7 @@ def test_res_placement_check_catches_a_slip(tmp_path):
     """The R3 unit of the left end's first cell swapped with the outermost r2a unit: R3's
     centroid moves 0.6 pitch left. The drawing stays LVS-clean (one more track joins the r2a
     units that were side by side), and the check must reject it."""
-    spec = importlib.util.spec_from_file_location("vintor_layout_res", SCRIPT)
+    spec = importlib.util.spec_from_file_location("vintor_layout_core", SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     stripes = list(module.STRIPES)

@@ -1,19 +1,32 @@
 # Design-review findings: the test or run that guards each
 
 The findings are those of the design review of the plan (Vintor design review of the plan), R1
-to R9, and the case of the second review of the plan (Cases from a second review of the plan),
-S1. Status is as of the last whole run, `signoff run signoff/vintor.toml`, on the schematic
-(kind models); "listed" means the item stands in signoff/pending with its reason.
+to R9; the case of the second review of the plan (Cases from a second review of the plan), S1;
+the review of the built circuit (Vintor design review of the plan, Review of the built circuit),
+C1 to C4; and the review of the drawn-core and model plan (same document, Review of the
+drawn-core and model plan), D1 to D5. Status is as of the last whole runs, `make signoff`
+(`signoff run` on every configuration in signoff/), with the three drawn leaves extracted and
+the other blocks on their schematics; "listed" means the item stands in signoff/pending with
+its reason.
 
 | id | finding | test or run that guards it | status |
 |---|---|---|---|
-| R1 | A kick that only pulls pbias does not break the zero state; the offset's sign decides | row startup_mc: startup bench on 20 mismatch samples at ss_cold and ff_cold, 1 us and 1 ms ramps. The kick pushes tens of uA into node a (vintor_startup), far above any offset | met on the schematic: 80 runs, Vout 1.215 to 1.232 V |
-| R2 | The kick lets go below the bias's hold level; a vdd-fraction sense | startup bench at every corner and both ramps prints v_release_v and ikick_ua (rows function, settle, startup_off); the hold bench measures the hold level v* of the circuit without its start-up and the start-up cell's DC release level at every corner (the project's rows hold_margin, release_max, release_ss_cold); the sense is two lvt gate drops, not a fraction of vdd | met on the schematic: DC release 0.957 V at ss_cold, at most 0.94 V elsewhere; v* 0.28 to 0.56 V; margin 0.27 V or more; on a 1 us ramp the kick lets go at 1.04 V at ss_cold (startup bench); residual at most 1 nA (row startup_off). Failures on the way: docs/failures/startup-hold-level-at-125c.md, docs/failures/release-below-window-ss-cold.md |
-| R3 | Trim switches: body effect and Ron | row psrr at codes 0, 16, 31 at every corner; switch wells at vout (vintor_trimsw); the project's row trimsw_ron (trimsw bench: each switch's Ron over its segment, at most 0.05); the switch term of `make budget` comes with the model | psrr met on the schematic (55.4 dB worst, ff_hot code 31); Ron 0.034 to 0.041 of its segment (first cut was 0.08 to 0.09: widened); budget term listed (model) |
-| R4 | Input-pair headroom at ss_cold | loop, psrr and noise benches print tail_vsd_v in their operating-point check | tail Vsd 0.101 V at ss_cold (loop bench, whole run), the plan's budget of about 0.1 V (docs/failures/tail-in-triode-ss-cold.md) |
-| R5 | A MOS Miller capacitor is in depletion at ss_cold | Cc is MIM (cap_mim_m3_1) in vintor_ea; row pm at every corner with 10 and 50 pF | met on the schematic: 68.3 deg worst (ss_hot, 50 pF) |
-| R6 | pnp flicker was missing from the noise split | row noise at every corner; per-device split read from ngspice at tt (docs/failures/noise-from-the-nfet-mirror.md); the pnp bench (`make pnp`): the diode block alone beside the small unit; the model's split comes with the model | noise met on the schematic, 93 to 111 uVrms. pnp bench at tt: W3p40L3p40 dVEB 72.9 mV, bow of dVEB(T) 0.07 mV, noise at node a 5.9 uVrms; W0p68L0p68 81.7 mV, 0.56 mV (about 3.7 mV at vout), 2.4 uVrms: the plan's unit stands. Model listed |
-| R7 | Stage 2 starved at ss_hot; 70 dB too little | loop bench prints a0_db (the amplifier's gain with its load), t0_db (the loop gain) and isink_ua at every corner; rows psrr and pm | sink 15.3 uA at ss_hot (plan 15); a0 97.8 dB at tt, 78.1 dB at ss_hot, 57.2 dB at ff_hot (plan 74 at every corner), listed as a budget row with the three changes tried; psrr and pm met |
-| R8 | Corner TC budget mis-converted; nominal's definition | row tc_corner at tt, ss_cold, ff_hot; nominal written once in ip/vintor_nominal.spi and read by the trim and tc benches | met on the schematic: 19.2 to 20.8 ppm/C; nominal from the nominal bench (`make nominal`), its run in docs/nominal.md |
-| R9 | Trim range short at a 4 mV step | trim bench prints the code; `make trim` prints codes and residuals and flags a code at 0 or 31 as a range miss | step 5.0 mV at tt (nominal bench); code 0 1.1478 V and code 31 1.3042 V at tt (psrr bench): -79.9 and +76.5 mV from nominal; `make trim`: no sample at a range end |
-| S1 | startup_off and model_match have only upper limits, so a negative error passes | the startup bench prints ikick_ua as the sum of the absolute currents into vout, a and pbias, and its parts ikick_a_ua and ikick_vp_ua; the project's rows startup_off_a (2 nA), startup_off_vp (20 nA) and startup_off_mc (mismatch samples at the cold corners) in signoff/vintor.toml; the model's vout_err_mv must be the largest absolute difference over temperature | startup part fixed and met on the schematic (0.035 nA into a, 0.6 nA into vout and pbias, worst at ff_hot); model part not built yet, its rule written in signoff/pending |
+| R1 | A kick that only pulls pbias does not break the zero state; the offset's sign decides | row startup_mc: startup bench on 20 mismatch samples at ss_cold and ff_cold, 1 us and 1 ms ramps. The kick pushes tens of uA into node a (vintor_startup), far above any offset | met: 80 runs, Vout 1.218 to 1.229 V |
+| R2 | The kick lets go below the bias's hold level; a vdd-fraction sense | startup bench at every corner and both ramps prints v_release_v and ikick_ua (rows function, settle, startup_off); the hold bench measures the hold level v* of the circuit without its start-up and the start-up cell's DC release level at every corner (the project's rows hold_margin, release_max, release_ss_cold; release_max also at the fs cold crossing in signoff/vintor_cross.toml); the sense is two lvt gate drops, not a fraction of vdd | met: DC release 0.952 V at ss_cold, 0.94 V or less at the other corners, 1.046 V at fs, -40 C, 1.98 V (the highest crossing); v* 0.28 to 0.57 V; margin 0.25 V or more; on a 1 us ramp the kick lets go at 1.04 V at ss_cold (startup bench); residual at most 0.94 nA (row startup_off). Failures on the way: docs/failures/startup-hold-level-at-125c.md, docs/failures/release-below-window-ss-cold.md, docs/failures/release-window-at-crossings.md |
+| R3 | Trim switches: body effect and Ron | row psrr at codes 0, 16, 31 at every corner and crossing; switch wells at vout (vintor_trimsw); the project's row trimsw_ron (trimsw bench: each switch's Ron over its segment, at most 0.05), also at the ss, low R and C, 125 C crossing; the switch term of `make budget` comes with the model | psrr met: 76.0 dB worst at the corners (ss_cold, code 31), 57.8 dB at the crossings (fs, 125 C, 1.62 V, code 31, after the switches went to L = 0.7 um: docs/failures/trim-switch-leakage-at-fs-hot.md); Ron 0.031 to 0.038 of its segment at the corners, 0.046 at the crossings; budget term listed (model) |
+| R4 | Input-pair headroom at ss_cold | loop, psrr and noise benches print tail_vsd_v in their operating-point check; the project's row tail_vsd (at least 0.08 V) at ss_cold and at the sf cold crossing (D4) | met: tail Vsd 0.139 V at ss_cold, 0.083 V at sf, -40 C, 1.62 V (docs/failures/tail-in-triode-ss-cold.md, docs/failures/tail-headroom-sf-cold.md) |
+| R5 | A MOS Miller capacitor is in depletion at ss_cold | Cc is MIM (cap_mim_m3_1) in vintor_ea; row pm at every corner with 10 and 50 pF | met: 66.2 deg worst (ff_hot, 50 pF); 65.4 deg at the crossings |
+| R6 | pnp flicker was missing from the noise split | row noise at every corner; per-device split read from ngspice at tt (docs/failures/noise-from-the-nfet-mirror.md); the pnp bench (`make pnp`): the diode block alone beside the small unit; the model's split comes with the model | noise met, 95 to 112 uVrms at the corners, 85 to 131 uVrms at the crossings (highest at sf). pnp bench at tt (schematic, earlier run): W3p40L3p40 dVEB 72.9 mV, bow of dVEB(T) 0.07 mV, noise at node a 5.9 uVrms; W0p68L0p68 81.7 mV, 0.56 mV (about 3.7 mV at vout), 2.4 uVrms: the plan's unit stands. Model listed |
+| R7 | Stage 2 starved at ss_hot; 70 dB too little | loop bench prints a0_db (the amplifier's gain with its load), t0_db (the loop gain) and isink_ua at every corner; the project's row a0_db (at least 74 dB) in both configurations; rows psrr and pm | sink 15.8 uA at ss_hot (plan 15); a0 91.6 dB at tt, 84.0 dB at ss_hot, 80.4 dB at ff_hot (was 57.2 dB: docs/failures/stage2-gain-into-resistive-load.md, docs/failures/stage1-cascode-bias-from-ground.md); at fs, 125 C 70.6 and 71.0 dB, listed (vintor_cross:spec:a0_db) after three recorded attempts |
+| R8 | Corner TC budget mis-converted; nominal's definition | row tc_corner at tt, ss_cold, ff_hot; nominal written once in ip/vintor_nominal.spi and read by the trim and tc benches | met: 19.3 to 21.6 ppm/C; nominal 1.2275 V from the nominal bench (`make nominal`) on the drawn leaves, its run in docs/nominal.md |
+| R9 | Trim range short at a 4 mV step | trim bench prints the code; `make trim` prints codes and residuals and flags a code at 0 or 31 as a range miss | step 5.09 mV on average at tt (nominal bench); code 0 1.1474 V and code 31 1.3042 V at tt (psrr bench): -80.1 and +76.7 mV from nominal |
+| S1 | startup_off and model_match have only upper limits, so a negative error passes | the startup bench prints ikick_ua as the sum of the absolute currents into vout, a and pbias, and its parts ikick_a_ua and ikick_vp_ua; the project's rows startup_off_a (2 nA), startup_off_vp (20 nA) and startup_off_mc (mismatch samples at the cold corners) in signoff/vintor.toml; the model's vout_err_mv must be the largest absolute difference over temperature | startup part met (0.035 nA into a, 0.91 nA into vout and pbias, worst at ff_hot); model part not built yet, its rule written in signoff/pending |
+| C1 | The stage-1 cascode gate vcp is one nfet drop above ground: the pair's Vds follows the skew | signoff/vintor_cross.toml: the crossings that missed as corners (fs at 125 C at both supplies, sf at -40 C and 1.62 V), with rows psrr (codes 0, 16, 31), noise, pm (10 and 50 pF), function; loop bench a0_db at every corner in both configurations; the project's row pair_vsd (at least 0.15 V) in both, and the fault tests/faults/vcp_from_ground.patch (cascodes gated from the ground-referenced diode again), which must fail pair_vsd in the crossing file | repaired at the cause (vcp from the tail through a weak lvt pfet diode) and in the stack (mirror and stage-2 sink at W/L 512, lvt sink): pair Vsd 0.16 to 0.24 V everywhere; PSRR at fs, 125 C 57.8 to 73.0 dB (was 40.6); the fault is caught. Gain at fs, 125 C 70.6 dB against the plan's 74 dB: listed with three attempts (docs/failures/stage1-cascode-bias-from-ground.md) |
+| C2 | Resistors at widths the kit does not offer | LVS of vintor_res (signoff/vintor_res.toml); the nominal bench | every res_high_po at a kit width: core units 1.41 um (l 7.5), mirror degeneration 1.41 um, Rz 0.69 um, Rb 0.35 um; LVS of vintor_res matches (130 devices); nominal 1.2275 V, LSB 5.09 mV (docs/nominal.md) |
+| C3 | The release level measured against half the final supply | startup bench prints v_release_v at every corner and both ramps | the sense node is measured against half the present supply (a bench-only source at v(vdd)/2); every corner, ramp and crossing has its release event, so the bench's may_fail is gone |
+| C4 | The bias cell's comments give ratios the amplifier no longer has | read at review | vintor_bias.sp carries the netlist's ratios: tail 5x, stage-2 source 24x, cascode bias 0.5x of the 25/1 pbias diode |
+| D1 | DRC, LVS and the rows are blind to placement | tests/test_placement_pnp.py, tests/test_placement_res.py, tests/test_placement_pair.py read the built GDS and check the arrangement (Q1 at the centre with the Q2 centroid on it and the sixteen ring dummies; each resistor's centroid within half a pitch of the row's centre with the end dummies; ABBA four times with equal centroids), each with a slipped table that it must reject; the layout fault tests/faults/q1_in_corner.patch (signoff/vintor_pnp.toml), which DRC and LVS pass and the placement test must catch | met: the three tests pass on the built layout and fail on their slips; the fault is caught |
+| D2 | The model's amplifier term assumes zero output at zero input; block data at one temperature | model_match at ff_hot; the model's tests | the model's: not built yet (signoff/pending: model, vintor:spec:model_match) |
+| D3 | The model's checks could be built so that they cannot fail | the R3 perturbation test; mc-long on synthetic sigmas | the model's: not built yet (signoff/pending: model) |
+| D4 | The crossing rows miss two of C1's symptoms; only the top configuration had the layouts | the project's rows a0_db (every corner) and tail_vsd (ss_cold, sf cold crossing) in signoff/vintor.toml and signoff/vintor_cross.toml; both include signoff/vintor.library.toml with the three layouts; the vcp fault fails in the crossing file | rows in both; both simulate the extracted leaves; tail_vsd met (0.139 V, 0.083 V); a0_db met at the five corners, missed at fs, 125 C (listed) |
+| D5 | The datasheet could print whichever run was last | `make datasheet` from each configuration's report.json, refusing PARTIAL reports | the datasheet's: not built yet (signoff/pending: datasheet) |

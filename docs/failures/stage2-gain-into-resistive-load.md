@@ -25,3 +25,9 @@ The two that lower d2 move it away from d1 (0.53 V at ff_hot), which unbalances 
 likely path is the tail current's change with temperature and supply, seen through that
 imbalance, but no run isolates it yet. Not kept. The rows that the gain serves (tc_corner,
 psrr) hold at ff_hot; the plan's 74 dB there is listed in signoff/pending.
+
+Later (design review of the built circuit, C1): the cause at ff_hot was the ground-referenced
+cascode bias and the stage-1 stack; with vcp from the tail, the mirror and an lvt stage-2 sink
+at W/L 512 (both, so that d2 stays on d1 and the imbalance above does not appear), the gain
+with its load is 80.4 dB at ff_hot, tc_corner 20.4 ppm/C there and PSRR at least 76 dB at the
+corners: docs/failures/stage1-cascode-bias-from-ground.md.

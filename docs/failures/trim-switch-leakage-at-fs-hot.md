@@ -17,4 +17,7 @@ Tried:
   from a |Vth| near 0.9 V against a Vsg of about 1.2 V: not kept.
 Fix: lvt switches at L = 0.7 um and twice the width (ip/vintor_trimsw.sp): PSRR 58.8 dB at fs,
 125 C, 1.62 V, code 31, Vout at ff_hot back to 1.2245 V at code 16, and Ron at most 0.046 of its
-segment (sf, 125 C; 0.043 at ff_hot), within the project's trimsw_ron row.
+segment at the five corners and at fs and sf. The next crossings scan then found Ron at 0.052
+of its segment at ss with low R and C, 125 C, 1.62 V (slow switches against short segments),
+over the project's trimsw_ron row (0.05): the widths went up by another 15% (bit 0 400 um, bit 4
+28 um), which gives 0.046 there, 0.038 at ff_hot, and PSRR 57.8 dB at fs, 125 C, 1.62 V, code 31.
