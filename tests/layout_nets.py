@@ -1,6 +1,13 @@
 """Nets of a drawn leaf's metal stack and its port labels, read from the leaf's GDS, for the
-placement tests (design review, D1: the arrangement is checked on the built layout)."""
+placement tests (design review, D1: the arrangement is checked on the built layout), and the
+layout script itself, loaded once, for the tests that draw a slipped copy of a table."""
+import functools
+import importlib.util
+from pathlib import Path
+
 import klayout.db as db
+
+CORE = Path(__file__).resolve().parents[1] / "layout" / "core.py"
 
 # sky130 drawing layers, their cuts (layer, the metal below, the metal above) and label layers
 METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20)}
@@ -50,3 +57,12 @@ class PortNets:
     def net_at(self, metal, point):
         net = self.l2n.probe_net(self.regions[metal], db.Point(round(point.x), round(point.y)))
         return None if net is None else net.cluster_id
+
+
+@functools.lru_cache(maxsize=None)
+def load_core():
+    """layout/core.py as a module, so that a test can call a draw function with its own table."""
+    spec = importlib.util.spec_from_file_location("vintor_layout_core", CORE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -14,16 +14,14 @@ and met3 (with their cuts) to the port labels a, e2 and vss of the top cell, and
 A second test draws a slipped table (Q1 swapped with a corner dummy) with layout/core.py's
 draw_pnp and requires the check to reject it, so that the check cannot pass vacuously.
 """
-import importlib.util
 import os
 from pathlib import Path
 
 import klayout.db as db
 
-from layout_nets import METALS, PortNets
+from layout_nets import METALS, PortNets, load_core
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "core.py"
 UNIT = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 GRID = 5
 TOL = 5  # dbu (nm) for positions and the centroid
@@ -132,9 +130,7 @@ def check(gds):
 
 def draw(gds, table=None):
     """Draw the array with layout/core.py's draw_pnp, from its own table or a given one."""
-    spec = importlib.util.spec_from_file_location("vintor_layout_core", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_core()
     layout = db.Layout()
     module.draw_pnp(layout, table or module.PLACEMENT)
     gds.parent.mkdir(parents=True, exist_ok=True)

@@ -21,7 +21,6 @@ A second test draws a slipped table with layout/core.py (an R3 unit swapped with
 r2a unit, which LVS would still pass) and requires the check to reject it, so that the check
 cannot pass vacuously.
 """
-import importlib.util
 import os
 import subprocess
 import sys
@@ -30,10 +29,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout_nets import PortNets
+from layout_nets import CORE as SCRIPT, PortNets, load_core
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "core.py"
 CELL = "vintor_res"
 STRIPES = 130
 COUNTS = {"R1": 34, "R2": 82, "R3": 10}
@@ -182,9 +180,7 @@ def check(gds):
 
 def draw(stripes, tracks, out):
     """Draw the row with layout/core.py's own drawing from a given table, into `out`."""
-    spec = importlib.util.spec_from_file_location("vintor_layout_core", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_core()
     layout = db.Layout()
     module.draw_res(layout, stripes, tracks)
     layout.write(str(out))
@@ -213,9 +209,7 @@ def test_res_placement_check_catches_a_slip(tmp_path):
     """The R3 unit of the left end's first cell swapped with the outermost r2a unit: R3's
     centroid moves 0.6 pitch left. The drawing stays LVS-clean (one more track joins the r2a
     units that were side by side), and the check must reject it."""
-    spec = importlib.util.spec_from_file_location("vintor_layout_core", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_core()
     stripes = list(module.STRIPES)
     i_r2a = next(i for i, s in enumerate(stripes) if s[0] == "r2a_1")
     i_r3 = next(i for i, s in enumerate(stripes) if s[0] == "r3_1")

@@ -99,8 +99,9 @@ def main():
         raise SystemExit(f"summary.py: {DOC} has no table markers")
     pre, rest = text.split(BEGIN, 1)
     _, post = rest.split(END, 1)
-    DOC.write_text(pre + BEGIN + "\n" + table() + "\n" + END + post)
-    print(f"{DOC}: table of {table().count(chr(10)) - 1} cases")
+    rows = table()
+    DOC.write_text(pre + BEGIN + "\n" + rows + "\n" + END + post)
+    print(f"{DOC}: table of {rows.count(chr(10)) - 1} cases")
 
 
 if __name__ == "__main__":
