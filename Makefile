@@ -17,7 +17,7 @@ AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 CONFIGS := $(sort $(filter-out %.limits.toml %.library.toml %.benches.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: sim trim tc pnp nominal test budget layout layout-png signoff mc-long datasheet res \
-	crossings
+	crossings datasheet-check
 
 ## sim: the DC, AC, .noise and transient benches at one corner, e.g.
 ##      make sim CORNER=ss VDD=1.62 TEMP=-40
@@ -57,11 +57,12 @@ signoff: layout
 	@fail=0; for c in $(CONFIGS); do echo "==== signoff run $$c"; \
 	  signoff run $$c || fail=1; done; exit $$fail
 
-## test: the README's test command: the layout from source, unit tests, then the whole
-## sign-off run on every configuration
+## test: the README's test command: the layout from source, unit tests, the whole sign-off
+## run on every configuration, then the datasheet's table against that run
 test: layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory datasheet-check
 
 ## crossings: the crossings scan, outside CI (docs/crossings.md)
 crossings:
@@ -71,5 +72,20 @@ crossings:
 res:
 	$(PYTHON) ip/gen_vintor_res.py
 
-budget mc-long datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+## budget: the model's error budget and noise split at one corner, beside the circuit's box TC
+##         and the noise deck's .noise total, e.g. make budget CORNER=tt
+budget:
+	$(PYTHON) -m vintor.budget --corner $(SIM_CORNER)
+
+## mc-long: the model's long yield run (10,000 samples at tt, ss_cold and ff_hot), recorded in
+##          runs/mc-long/ pass or fail; not part of CI
+mc-long:
+	$(PYTHON) -m vintor.mclong
+
+## datasheet: docs/datasheet.md and its curves from the whole runs of `make signoff`
+datasheet:
+	$(PYTHON) -m vintor.datasheet
+
+## datasheet-check: the datasheet's table against a new whole run (CI, after make signoff)
+datasheet-check:
+	$(PYTHON) -m vintor.datasheet --check

@@ -4,10 +4,11 @@ ip/vintor_bgr.sp, apart from its probes."""
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PROBES = {"vinj", "iinj", "vkv", "vka", "vkp"}
+PROBES = {"vinj", "iinj", "vkv", "vka", "vkp", "vq1", "vq2"}
 # the open copy breaks the loop at the amplifier's output (vea) and puts an ammeter on each
-# output of the start-up (kv, ka, kp); mapping them back gives the top level's nets
-RENAME = {"vea": "vout", "kv": "vout", "ka": "a", "kp": "pbias"}
+# output of the start-up (kv, ka, kp) and on the two emitters (qa, qe2); mapping them back
+# gives the top level's nets
+RENAME = {"vea": "vout", "kv": "vout", "ka": "a", "kp": "pbias", "qa": "a", "qe2": "e2"}
 
 
 def elements(path, inside_subckt):

@@ -127,19 +127,35 @@ def fixture_deck(env, title, nodeset=NODESET):
     return "\n".join(lines)
 
 
+def working_state(vout, a, b, where, loop=True):
+    """Raise unless (vout, a, b) is the working state: vout in the trim range, current in the
+    legs, and (loop) a and b together as when the loop holds."""
+    if not (VOUT_MIN <= vout <= VOUT_MAX and a < vout - LEG_DROP_MIN
+            and (not loop or abs(a - b) <= LOOP_ERR_MAX)):
+        raise SimError(
+            f"{where}: not the working state: vout = {vout:.4f} V, a = {a:.4f} V, "
+            f"b = {b:.4f} V (need vout in {VOUT_MIN}..{VOUT_MAX} V, a < vout - {LEG_DROP_MIN} V"
+            + (f" and |a - b| <= {LOOP_ERR_MAX} V)" if loop else ")"))
+
+
 class Fixture:
     """A session on the fixture. Every operating point is solved from a reset circuit (the
     mismatch sample is kept across alterparam and reset), so that no result depends on the
     analyses run before it: the supply and the code are set by alterparam, the temperature by
     `option temp` after the reset."""
 
-    def __init__(self, env, title, log="ngspice.log"):
+    def __init__(self, env, title, log="ngspice.log", session=None, deck=None, name="fixture",
+                 prefix="xdut."):
+        """deck: the deck's text (default: fixture_deck, the top level as xdut); prefix: the
+        path of the core's nodes a and b in it ("" for a flat copy); session: an open Session
+        to source it into (default: a new one in env.dir)."""
         self.env = env
+        self.prefix = prefix
         env.dir.mkdir(parents=True, exist_ok=True)
-        deck = env.dir / "fixture.sp"
-        deck.write_text(fixture_deck(env, title))
-        self.session = Session(env.dir, log)
-        self.session.source(deck)
+        path = env.dir / f"{name}.sp"
+        path.write_text(fixture_deck(env, title) if deck is None else deck)
+        self.session = Session(env.dir, log) if session is None else session
+        self.session.source(path)
 
     def op(self, vdd, code, temp):
         """Operating point at supply vdd (V), trim code, temperature (C); returns (vout, a, b)."""
@@ -150,7 +166,8 @@ class Fixture:
         s.command("reset")
         s.command(f"option temp = {float(temp)!r}")
         s.analysis("op")
-        values = s.value("v(vout)"), s.value("v(xdut.a)"), s.value("v(xdut.b)")
+        values = (s.value("v(vout)"), s.value(f"v({self.prefix}a)"),
+                  s.value(f"v({self.prefix}b)"))
         vsup = s.value("v(sup)")
         if abs(vsup - vdd) > 1e-9 * max(1.0, abs(vdd)):
             raise SimError(f"supply at {vsup!r} V, asked for {vdd!r} V")
@@ -163,12 +180,7 @@ class Fixture:
         (a far from b).
         """
         vout, a, b = self.op(vdd, code, temp)
-        if not (VOUT_MIN <= vout <= VOUT_MAX and a < vout - LEG_DROP_MIN
-                and abs(a - b) <= LOOP_ERR_MAX):
-            raise SimError(
-                f"code {code} at {vdd} V, {temp} C: not the working state: vout = {vout:.4f} V, "
-                f"a = {a:.4f} V, b = {b:.4f} V (need vout in {VOUT_MIN}..{VOUT_MAX} V, "
-                f"a < vout - {LEG_DROP_MIN} V and |a - b| <= {LOOP_ERR_MAX} V)")
+        working_state(vout, a, b, f"code {code} at {vdd} V, {temp} C")
         return vout
 
     def vout_over_temperature(self, vdd, code, temps=SWEEP_TEMPS):

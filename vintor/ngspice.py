@@ -157,6 +157,19 @@ class Session:
                            "ngspice fell back to a transient operating point")
         return after
 
+    def noise(self, cmd):
+        """Run a .noise analysis; leave its spectrum plot (the first of the two that it makes,
+        before the integrated one) as the current plot."""
+        after = self.analysis(cmd)
+        m = re.fullmatch(r"noise(\d+)", after)
+        if not m:
+            raise SimError(f"'{cmd}' made plot {after!r}, not a noise plot")
+        spectrum = f"noise{int(m.group(1)) - 1}"
+        self.command(f"setplot {spectrum}")
+        if self._cur_plot() != spectrum:
+            raise SimError(f"cannot reach the noise spectrum plot {spectrum}")
+        return spectrum
+
     def vector(self, name):
         """Real data of a vector of the current plot as a numpy array; all finite."""
         info = self._lib.ngGet_Vec_Info(name.encode())

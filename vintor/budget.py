@@ -1,0 +1,120 @@
+"""make budget CORNER=tt: the model's error budget and noise split at one corner.
+
+Runs, through signoff, the model bench (block data and the whole circuit), the noise deck
+(the .noise total of the same corner) and the amplifier's offset samples (amp_vin, 30 samples),
+then prints from the model (vintor/model.py):
+
+- each error term in mV at 27 C and its slope in ppm/C over -40 to 125 C, and the model's box
+  TC beside the circuit's;
+- the output noise from 10 Hz to 100 kHz split as pnp flicker and shot, resistor thermal,
+  amplifier white and flicker, beside the noise deck's .noise total.
+
+`--blocks FILE --noise-log FILE --offset-dir DIR` read earlier runs instead of running them.
+"""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import SimError
+from .measure import boxtc
+from .mclong import MC_RUNS, sample_values
+from .model import VintorModel, budget, load_block_data, noise_split
+from .nominal import read_vnom
+from .parse import parse_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run(cmd):
+    print("+ " + cmd, flush=True)
+    if subprocess.run(cmd, shell=True, cwd=ROOT).returncode != 0:
+        raise SimError(f"'{cmd}' failed")
+
+
+def noise_total(path):
+    try:
+        figures = parse_figures(Path(path).read_text(), ["vn_uvrms"])
+    except OSError as exc:
+        raise SimError(f"noise log {path}: {exc}") from exc
+    return float(figures["vn_uvrms"])
+
+
+def report(model, vnom, circuit_vout, noise_uvrms, offset_sigma, corner):
+    d = model.data
+    result = budget(model, vnom, offset_sigma=offset_sigma)
+    lines = [f"Budget at {corner} (model on the block data of the model bench; code {d.code}, "
+             f"{d.vdd} V)", "",
+             f"{'term':40s} {'mV at 27 C':>12s} {'ppm/C':>10s}"]
+    for name, mv, ppm in result["rows"]:
+        lines.append(f"{name:40s} {mv:12.3f} {ppm:10.2f}")
+    lines.append(f"{'sum of the terms = model Vout at 27 C, V':40s} "
+                 f"{result['sum'][model.index(27)]:12.5f}")
+    lines.append("")
+    lines.append(f"box TC, model: {result['box_tc']:.2f} ppm/C"
+                 + (f"; circuit (the model bench's whole-circuit sweep): "
+                    f"{boxtc(d.temps, circuit_vout, vnom):.2f} ppm/C"
+                    if circuit_vout is not None else ""))
+    lines.append("(ppm/C of a term: its value at 125 C less that at -40 C, over Vnom and 165 C;"
+                 " the offset term is one sigma of G Vos and is trimmed out with the rest at"
+                 " 27 C)")
+    n = noise_split(model)
+    lines += ["", f"Output noise, 10 Hz to 100 kHz, at {n['temp']:g} C (model: each source "
+              f"through the core's low-frequency equations)", ""]
+    for name, value in n["uvrms"].items():
+        if name != "total":
+            lines.append(f"{name:40s} {value:8.1f} uVrms")
+    lines.append(f"{'total (in quadrature)':40s} {n['uvrms']['total']:8.1f} uVrms")
+    if noise_uvrms is not None:
+        lines.append(f"{'.noise total, noise deck, same corner':40s} {noise_uvrms:8.1f} uVrms")
+    lines.append(f"(legs I1 {n['i1'] * 1e6:.3f} uA, I2 {n['i2'] * 1e6:.3f} uA; amplifier input "
+                 f"noise white {n['amp_white'] * 1e9:.1f} nV/rtHz, flicker corner "
+                 f"{n['amp_corner']:.0f} Hz, its gain to vout {n['gain_amp']:.2f})")
+    return "\n".join(lines), result, n
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m vintor.budget")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--blocks")
+    ap.add_argument("--circuit")
+    ap.add_argument("--noise-log")
+    ap.add_argument("--offset-dir")
+    args = ap.parse_args(argv)
+    corner = args.corner
+    vnom = read_vnom()
+    if args.blocks is None:
+        run(f"signoff sim signoff/vintor.toml model --corner {corner}")
+        folder = ROOT / f"build/signoff/vintor.sim.model/spec/model/{corner}"
+        args.blocks = folder / "blocks.json"
+        args.circuit = folder / "circuit.json"
+    if args.noise_log is None:
+        run(f"signoff sim signoff/vintor.toml noise --corner {corner}")
+        args.noise_log = ROOT / f"build/signoff/vintor.sim.noise/spec/noise/{corner}/post.log"
+    if args.offset_dir is None:
+        run(f"signoff sim signoff/vintor.toml amp_vin --corner {corner} --samples {MC_RUNS}")
+        args.offset_dir = ROOT / "build/signoff/vintor.sim.amp_vin/spec/amp_vin"
+    model = VintorModel(load_block_data(args.blocks))
+    circuit_vout = None
+    if args.circuit:
+        try:
+            circuit_vout = json.loads(Path(args.circuit).read_text())["vout"]
+        except (OSError, KeyError, json.JSONDecodeError) as exc:
+            raise SimError(f"circuit record {args.circuit}: {exc}") from exc
+    vin = sample_values(args.offset_dir, corner, "vin_mv") * 1e-3
+    text, _, _ = report(model, vnom, circuit_vout, noise_total(args.noise_log),
+                        float(np.std(vin, ddof=1)), corner)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimError as exc:
+        print(f"budget: FAILED: {exc}", file=sys.stderr)
+        sys.exit(1)
