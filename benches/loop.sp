@@ -55,5 +55,6 @@ echo "t0_db = $&t0r"
 let a0 = mag[0] - db(ac1.bb[0] - ac1.ba[0])
 let a0r = real(a0)
 echo "a0_db = $&a0r"
+wrdata loop.txt mag ph
 .endc
 .end

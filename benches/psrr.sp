@@ -13,5 +13,8 @@ ac lin 1 1 1
 let psrr = -db(v(vout)/v(sup))
 let psrr_r = real(psrr)
 echo "psrr_db = $&psrr_r"
+ac dec 10 1 100meg
+let psrr_f = -db(v(vout)/v(sup))
+wrdata psrr.txt psrr_f
 .endc
 .end
