@@ -1,0 +1,2 @@
+* The nominal Vout, for the datasheet's tests.
+.param vnom = 1.2275
