@@ -7,6 +7,7 @@
 * loop gain at 1 mHz) and a0_db (the amplifier's gain with its real load: t0 over beta- -
 * beta+). The voltage injection alone reads about 20 dB higher: the stage-2 output resistance
 * is about ten times the load's, which only the current injection sees.
+* The loop gain's magnitude (dB) and phase (deg) go to loop.txt for the datasheet.
 .include ip/vintor_ea.sp
 .include benches/core_blocks.spi
 .include benches/core_startup.spi

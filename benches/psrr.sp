@@ -1,6 +1,7 @@
 * psrr: PSRR at DC (AC at 1 Hz) of the whole circuit at trim code {code}, the supply fed through
 * its 10 ohm. First the operating-point check of benches/top_opcheck.spi (no figure from a
-* state other than the working one; prints tail_vsd_v and isink_ua), then psrr_db.
+* state other than the working one; prints tail_vsd_v and isink_ua), then psrr_db. Then the
+* curve from 1 Hz to 100 MHz into psrr.txt (dB), for the datasheet (vintor/datasheet.py).
 .include ip/vintor_ea.sp
 .include ip/vintor_bgr.sp
 .include benches/fixture.spi
