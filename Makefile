@@ -75,7 +75,7 @@ res:
 ## budget: the model's error budget and noise split at one corner, beside the circuit's box TC
 ##         and the noise deck's .noise total, e.g. make budget CORNER=tt
 budget:
-	$(PYTHON) -m vintor.budget --corner $(SIM_CORNER)
+	$(PYTHON) -m vintor.budget --corner $(SIM_CORNER) --out build/budget_$(SIM_CORNER).md
 
 ## mc-long: the model's long yield run (10,000 samples at tt, ss_cold and ff_hot), recorded in
 ##          runs/mc-long/ pass or fail; not part of CI

@@ -32,6 +32,12 @@ VOUT_MAX = 1.34
 LEG_DROP_MIN = 0.2  # v(vout) - v(xdut.a) across R1
 LOOP_ERR_MAX = 0.01  # |v(xdut.a) - v(xdut.b)|: offset-sized when the loop holds
 
+# ngspice's default relative tolerance (1e-3) lets an operating point of this slow, high-gain
+# loop stop up to 0.3 mV off in Vout (a Vout(T) sweep showed steps of that size at -30, -15 and
+# 0 C that a tighter tolerance removes): the DC benches solve to 1 ppm and 1 nV
+# (docs/failures/dc-operating-point-tolerance.md)
+DC_TOLERANCES = "option reltol = 1e-6 vntol = 1e-9"
+
 # the temperature sweep of the tc and nominal benches: -40 to 125 C, both ends, 5 C steps
 SWEEP_TEMPS = tuple(range(-40, 126, 5))
 
@@ -165,6 +171,7 @@ class Fixture:
         s.command(f"alterparam code = {code}")
         s.command("reset")
         s.command(f"option temp = {float(temp)!r}")
+        s.command(DC_TOLERANCES)
         s.analysis("op")
         values = (s.value("v(vout)"), s.value(f"v({self.prefix}a)"),
                   s.value(f"v({self.prefix}b)"))

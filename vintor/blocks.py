@@ -31,7 +31,8 @@ import time
 
 import numpy as np
 
-from .bench import DESIGN_FILES, FIXTURE_FILE, SWEEP_TEMPS, Fixture, working_state
+from .bench import (DC_TOLERANCES, DESIGN_FILES, FIXTURE_FILE, SWEEP_TEMPS, Fixture,
+                    working_state)
 from .errors import SimError
 from .ngspice import Session
 from .trim import code_bits
@@ -52,9 +53,10 @@ RES_VEB = 0.65
 RES_DVEB = 0.073
 RES_SEG_DROP = (0.0036, 0.0073, 0.0146, 0.0292, 0.0584)  # seg0 .. seg4
 
-# the amplifier's servo: vd = SERVO_GAIN * (target - vout); with the amplifier's own gain of
-# 1e4 or more, vout sits within a microvolt of its target
-SERVO_GAIN = 1000.0
+# the amplifier's servo: vd = SERVO_GAIN * (target - vout); vout then sits within a microvolt
+# of its target, and the output actually reached is kept with Vin. A higher servo gain leaves
+# Newton's method no room at the DC benches' tolerance (it failed at 1000).
+SERVO_GAIN = 100.0
 GAIN_STEP = 0.005  # V, the output step that gives the DC gain
 SUPPLIES = (1.62, 1.8, 1.98)
 NOISE_F = (1.0, 1e6)  # Hz, the amplifier's input-noise sweep, 10 points a decade
@@ -134,6 +136,7 @@ class BlockBenches:
     def _at_temp(self, temp):
         self.session.command("reset")
         self.session.command(f"option temp = {temp!r}")
+        self.session.command(DC_TOLERANCES)
 
     # pnp -----------------------------------------------------------------------------------
     def pnp(self):
@@ -268,6 +271,7 @@ class BlockBenches:
         density = s.vector("inoise_spectrum")
         return {
             "vout_target": self.vnom,
+            "vout": vout_seen,
             "vin": vin,
             "gain": gain,
             "supply": {"temp": TRIM_TEMP, "vdd": list(SUPPLIES), "vin": supply},

@@ -84,6 +84,7 @@ def main(argv=None):
     ap.add_argument("--circuit")
     ap.add_argument("--noise-log")
     ap.add_argument("--offset-dir")
+    ap.add_argument("--out", help="also write the budget to this Markdown file")
     args = ap.parse_args(argv)
     corner = args.corner
     vnom = read_vnom()
@@ -109,6 +110,15 @@ def main(argv=None):
     text, _, _ = report(model, vnom, circuit_vout, noise_total(args.noise_log),
                         float(np.std(vin, ddof=1)), corner)
     print(text)
+    if args.out:
+        Path(args.out).write_text(
+            f"# Error budget and noise split at {corner}\n\n"
+            f"Written by vintor/budget.py (`make budget CORNER={corner}`); do not edit. Source: "
+            f"the model on the block data of `signoff sim signoff/vintor.toml model --corner "
+            f"{corner}` (drawn leaves extracted, other blocks schematic), the amplifier's "
+            f"offset sigma from `signoff sim signoff/vintor.toml amp_vin --corner {corner} "
+            f"--samples {MC_RUNS}`, and the .noise total of `signoff sim signoff/vintor.toml "
+            f"noise --corner {corner}`.\n\n```\n{text}\n```\n")
     return 0
 
 

@@ -10,7 +10,7 @@ temperature of the data:
 with VEB1 (one unit) and VEB2 (eight units) fitted to the pnp bench's forced-current sweep, the
 resistor parts from the resistor row's bench, R2 = R2a + the five trim segments, each in
 parallel with its switch's Ron(T) when the switch is on at the code, and Vin(T) the amplifier's
-input error in its real load, moved by (Vout - Vtarget)/A when Vout is not the bench's target.
+input error in its real load, moved by (Vout - Vamp)/A from the output Vamp of its bench.
 Block data missing a temperature end, the switch term or any part is an error, never a default.
 """
 
@@ -87,7 +87,8 @@ class BlockData:
     r3: np.ndarray
     r2a: np.ndarray
     seg: np.ndarray          # ohm, [temp, bit]
-    vin: np.ndarray          # V, [temp], amplifier input error at vout = vtarget
+    vin: np.ndarray          # V, [temp], amplifier input error with its output at vout_amp
+    vout_amp: np.ndarray     # V, [temp], the output that the servo reached (about vtarget)
     gain: np.ndarray         # V/V, [temp]
     vtarget: float
     supply_vdd: np.ndarray   # V, the supplies of the 27 C Vin points
@@ -153,6 +154,7 @@ class BlockData:
 
         amp = _section(data, "amp")
         vin = _array(amp, "vin", (nt,), "amp")
+        vout_amp = _array(amp, "vout", (nt,), "amp")
         gain = _positive(_array(amp, "gain", (nt,), "amp"), "amp.gain")
         vtarget = amp.get("vout_target")
         if not isinstance(vtarget, (int, float)) or not math.isfinite(vtarget):
@@ -183,7 +185,8 @@ class BlockData:
             return float(value)
 
         return cls(corner=corner, vdd=float(vdd), temps=temps, code=code, pnp_i=pnp_i,
-                   veb1=veb1, veb2=veb2, r1=r1, r3=r3, r2a=r2a, seg=seg, vin=vin, gain=gain,
+                   veb1=veb1, veb2=veb2, r1=r1, r3=r3, r2a=r2a, seg=seg, vin=vin,
+                   vout_amp=vout_amp, gain=gain,
                    vtarget=float(vtarget), supply_vdd=sup_vdd, supply_vin=sup_vin,
                    sw_levels=levels, ron=ron, amp_noise_temp=temp_of(an, "amp.noise"),
                    amp_noise_f=an_f, amp_noise=an_d,
@@ -322,7 +325,7 @@ class VintorModel:
         """The amplifier's input error at temperature index j with its output at vout; at
         27 C another supply moves it by the supply bench's Vin(vdd)."""
         d = self.data
-        value = d.vin[j] + (np.asarray(vout, dtype=float) - d.vtarget) / d.gain[j]
+        value = d.vin[j] + (np.asarray(vout, dtype=float) - d.vout_amp[j]) / d.gain[j]
         if vdd is not None and not np.isclose(vdd, d.vdd):
             if not np.isclose(d.temps[j], T_REF):
                 raise SimError("the supply term is known at 27 C only")

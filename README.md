@@ -37,12 +37,14 @@ Vout = VEB1(I1) + (R2/R3) VT ln(8 R2/R1); the amplifier holds a = b. Files: `ip/
 file (hand-written SPICE, reasons for sizes beside the devices; `ip/vintor_res.sp` is generated
 by `ip/gen_vintor_res.py`), `layout/core.py` the drawn core (one klayout.db script: the pnp
 array, the resistor row and the input pair, each from a placement table held as data),
-`benches/` plain ngspice decks and the command benches (trim, tc, nominal), `vintor/` the Python
-(ngspice through libngspice, parsing, box TC, noise integration, settling, bisection), `tests/`
-pytest with its own inputs in `tests/cases/` and the planted faults in `tests/faults/`,
-`signoff/` the configurations, the locked limits, their shared leaf and bench files and the
-pending list, `runs/crossings/` the crossings scan, `docs/` the review table, the crossings,
-the nominal's run, the design-failure notes and the layout pictures.
+`benches/` plain ngspice decks and the command benches (trim, tc, nominal, model), `vintor/` the
+Python (ngspice through libngspice, parsing, box TC, noise integration, settling, bisection, the
+model's block benches and the model, the budget, mc-long, the datasheet), `tests/` pytest with
+its own inputs in `tests/cases/` and the planted faults in `tests/faults/`, `signoff/` the
+configurations, the locked limits, their shared leaf and bench files and the pending list,
+`runs/crossings/` the crossings scan, `runs/mc-long/` the long yield run's record, `docs/` the
+datasheet and its curves, the budget at tt, the review table, the crossings, the nominal's run,
+the design-failure notes and the layout pictures.
 
 ## The drawn core
 
@@ -63,72 +65,61 @@ docs/layout_vintor_res.png, docs/layout_vintor_pair.png.
 
 ## Results
 
-All figures: `make signoff` (`signoff run` whole on every configuration in signoff/), with the
-three drawn leaves (pnp array, resistor row, input pair) simulated on their extracted netlists
-and the undrawn blocks (amplifier around its pair, bias, start-up, trim switches, top-level
-wiring) on their schematics with estimated wire loads. signoff marks a row "met on the
-schematic" while any block of the run is a schematic; the Source column says what each row
-simulated. Five locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C and 125 C with high R and C; ff
-1.98 V -40 C and 125 C with low R and C) and fixed-seed mismatch where a row asks. The table is
-the run's own `build/signoff/vintor/spec/table.md`, copied here as it came out, with the Source
-column added.
+Every row of every configuration, each with its figure, bar, status, configuration, corner,
+source and the circuit's commit, is in **docs/datasheet.md**, which `make datasheet`
+(vintor/datasheet.py) writes from each configuration's report of a whole `make signoff` run, with
+its curves (Vout(T) at the corners, output noise density, PSRR against frequency, loop gain and
+phase, start-up from both ramps, trim transfer and Vout(T) of the model beside the circuit) and
+the layout pictures. CI rebuilds its table from its own whole run (`make datasheet-check`) and
+fails where a figure moved by more than 1%, so the table here cannot go stale; it is not copied
+into this file.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
-|---|---|---|---|---|---|---|---|---|
-| Vout minus nominal at 27 C after trim at 1.8 V, each mismatch sample, 1.62 to 1.98 V | at least -6, at most 6 | 3.282 | mV | tt sample 15 | -3.1294 | 3.282 | met on the schematic | extracted leaves, other blocks schematic |
-| Box-method TC after trim, -40 to 125 C, at each corner | at most 40 | 21.629 | ppm/C | ss_cold | 19.274 | 21.629 | met on the schematic | extracted leaves, other blocks schematic |
-| Box-method TC after trim, -40 to 125 C, on trimmed mismatch samples at typical | at most 60 | 34.432 | ppm/C | tt sample 28 | 19.518 | 34.432 | met on the schematic | extracted leaves, other blocks schematic |
-| Output noise integrated from 10 Hz to 100 kHz | at most 150 | 112.18 | uVrms | ss_hot | 95.39 | 112.18 | met on the schematic | extracted leaves, other blocks schematic |
-| PSRR at DC, supply fed through 10 ohm, at trim codes 0, 16 and 31 | at least 46 | 75.953 | dB | ss_cold code=31 | 75.953 | 118.67 | met on the schematic | extracted leaves, other blocks schematic |
-| Loop phase margin by double injection, 10 and 50 pF of load | at least 50 | 66.214 | deg | ff_hot cload=50p | 66.214 | 76.5 | met on the schematic | extracted leaves, other blocks schematic |
-| Settling to within 0.5% after the end of a 1 us supply ramp | at most 50 | 10.86 | us | ss_hot tramp=1e-06 | 2.2371 | 10.86 | met on the schematic | extracted leaves, other blocks schematic |
-| Supply current excluding the load, typical, 1.8 V, 27 C | at most 60 | 48.1 | uA | tt | 48.1 | 48.1 | met on the schematic | extracted leaves, other blocks schematic |
-| The whole circuit powers up from a 1 us ramp and holds Vout at typical, untrimmed mid-code | at least 1.18, at most 1.26 | 1.2275 | V | tt tramp=1e-06 | 1.2275 | 1.2275 | met on the schematic | extracted leaves, other blocks schematic |
-| The whole circuit powers up from 1 us and 1 ms ramps and holds Vout within the trim range at every corner | at least 1.1, at most 1.34 | 1.2275 | V | tt tramp=1e-06 | 1.223 | 1.2275 | met on the schematic | extracted leaves, other blocks schematic |
-| Negative feedback through D2's leg over positive feedback through D1's leg, at DC | at least 2 | 3.2519 | ratio | ff_hot cload=10p | 3.2519 | 3.2974 | met on the schematic | extracted leaves, other blocks schematic |
-| Current that the start-up circuit still injects into the core and bias once started | at most 0.1 | 0.00094042 | uA | ff_hot tramp=1e-06 | 7.3878e-05 | 0.00094042 | met on the schematic | extracted leaves, other blocks schematic |
-| The whole circuit powers up from 1 us and 1 ms ramps on every mismatch sample at the cold corners | at least 1.1, at most 1.34 | 1.2292 | V | ss_cold tramp=1e-06 sample 3 | 1.218 | 1.2292 | met on the schematic | extracted leaves, other blocks schematic |
-| Largest difference of the model's Vout(T) from the simulated one, -40 to 125 C | at most 2 |  | mV |  |  |  | not measured | model (not built) |
-| Stretch: box-method TC after trim at each corner | at most 20 | 21.629 | ppm/C | ss_cold | 19.274 | 21.629 | missed on the schematic (stretch) | extracted leaves, other blocks schematic |
-| Stretch: output noise 10 Hz to 100 kHz at typical | at most 80 | 101.79 | uVrms | tt | 101.79 | 101.79 | missed on the schematic (stretch) | extracted leaves, other blocks schematic |
-| Start-up residual into node a once started, magnitude | at most 0.002 | 3.4926e-05 | uA | ff_hot tramp=1e-06 | 7.7875e-07 | 3.4926e-05 | met on the schematic | extracted leaves, other blocks schematic |
-| Start-up residual into vout and pbias once started, sum of magnitudes | at most 0.02 | 0.0009055 | uA | ff_hot tramp=1e-06 | 7.3099e-05 | 0.0009055 | met on the schematic | extracted leaves, other blocks schematic |
-| Start-up residual once started, sum of magnitudes, on every mismatch sample at the cold corners | at most 0.1 | 0.00035218 | uA | ff_cold tramp=1e-06 sample 20 | 6.3611e-05 | 0.00035218 | met on the schematic | extracted leaves, other blocks schematic |
-| Largest trim-switch Ron over the resistance of the segment it shorts, switches on | at most 0.05 | 0.037934 | ratio | ff_hot | 0.030685 | 0.037934 | met on the schematic | extracted leaves, other blocks schematic |
-| Release level of the start-up above the hold level v* of the circuit without it | at least 0.05 | 0.25553 | V | ss_hot | 0.25553 | 0.42475 | met on the schematic | extracted leaves, other blocks schematic |
-| The start-up lets go below 1.05 V | at most 1.05 | 0.95208 | V | ss_cold | 0.62545 | 0.95208 | met on the schematic | extracted leaves, other blocks schematic |
-| The start-up stays fully on up to at least 0.95 V at ss_cold | at least 0.95 | 0.95208 | V | ss_cold | 0.95208 | 0.95208 | met on the schematic | extracted leaves, other blocks schematic |
-| Amplifier gain with its load (plan: at least 74 dB at every corner) | at least 74 | 80.433 | dB | ff_hot cload=10p | 80.433 | 94.543 | met on the schematic | extracted leaves, other blocks schematic |
-| The tail's Vsd at ss_cold (plan: at least 0.08 V) | at least 0.08 | 0.13863 | V | ss_cold cload=10p | 0.13863 | 0.13863 | met on the schematic | extracted leaves, other blocks schematic |
-| The input pair's Vsd, the smaller of its two sides | at least 0.15 | 0.15904 | V | ss_cold cload=10p | 0.15904 | 0.23484 | met on the schematic | extracted leaves, other blocks schematic |
+Sources: the three drawn leaves (pnp array, resistor row, input pair) simulated on their
+extracted netlists, the undrawn blocks (amplifier around its pair, bias, start-up, trim
+switches, top-level wiring) on their schematics with estimated wire loads; signoff says "met on
+the schematic" while any block of a run is a schematic. Five locked corners (tt 1.8 V 27 C; ss
+1.62 V -40 C and 125 C with high R and C; ff 1.98 V -40 C and 125 C with low R and C), the five
+crossing corners of signoff/vintor_cross.toml, and fixed-seed mismatch where a row asks.
 
-The model_match row waits for the model; the two stretch rows are printed and gate nothing; the
-rows after the stretch rows are the project's own (signoff/vintor.toml). Beside the rows, from
-the same run's logs: loop gain (t0_db) 72.9 dB at tt, 61.7 dB at ff_hot; stage-2 sink
-(isink_ua) 21.6 uA at tt, 15.8 uA at ss_hot; loop crossover 120 to 248 kHz; start-up release
-(hold bench, DC) 0.952 V at ss_cold, 0.935 V at ff_cold, 0.815 V at tt, 0.63 V hot, against a
-hold level v* of 0.57, 0.51, 0.43, 0.37 and 0.28 V (ss_cold, ff_cold, tt, ss_hot, ff_hot); on a
-1 us ramp the kick lets go at 1.04 V at ss_cold (startup bench); trim range at tt (psrr bench's
-operating point) 1.1474 V at code 0 and 1.3042 V at code 31, -80.1 and +76.7 mV from nominal.
+Verdicts of the last whole run (`make signoff`): SIGNOFF PASS for vintor, vintor_pnp, vintor_res
+and vintor_pair; SIGNOFF OPEN for vintor_cross, whose one open row (the plan's 74 dB of amplifier
+gain at fs, 125 C: 70.6 dB, best of three recorded attempts 71.3 dB,
+docs/failures/stage1-cascode-bias-from-ground.md) stands in `signoff/pending` with its reason.
+The two stretch rows (20 ppm/C and 80 uVrms) are printed and gate nothing: 21.6 ppm/C at ss_cold
+and 101.8 uVrms at tt.
 
-At the crossings (signoff/vintor_cross.toml: the cases of the crossings scan that once missed a
-row, docs/crossings.md), same sources, the run's `build/signoff/vintor_cross/spec/table.md`:
+Beside the rows, from the same run's logs: loop gain (t0_db) 72.9 dB at tt, 61.7 dB at ff_hot;
+stage-2 sink (isink_ua) 21.6 uA at tt, 15.8 uA at ss_hot; loop crossover 120 to 248 kHz;
+start-up release (hold bench, DC) 0.952 V at ss_cold, 0.935 V at ff_cold, 0.815 V at tt, 0.63 V
+hot, against a hold level v* of 0.57, 0.51, 0.43, 0.37 and 0.28 V (ss_cold, ff_cold, tt, ss_hot,
+ff_hot); on a 1 us ramp the kick lets go at 1.04 V at ss_cold (startup bench); trim range at tt
+(psrr bench's operating point) 1.1474 V at code 0 and 1.3042 V at code 31, -80.1 and +76.7 mV
+from nominal.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PSRR at DC, supply fed through 10 ohm, at trim codes 0, 16 and 31 | at least 46 | 57.828 | dB | fs_hot_low code=31 | 57.828 | 100.25 | met on the schematic |
-| Output noise integrated from 10 Hz to 100 kHz | at most 150 | 126.08 | uVrms | sf_cold_low | 85.004 | 126.08 | met on the schematic |
-| Loop phase margin by double injection, 10 and 50 pF of load | at least 50 | 65.891 | deg | ss_rlow_hot cload=50p | 65.891 | 76.605 | met on the schematic |
-| The whole circuit powers up from 1 us and 1 ms ramps and holds Vout within the trim range | at least 1.1, at most 1.34 | 1.2263 | V | ss_rlow_hot tramp=1e-06 | 1.2218 | 1.2263 | met on the schematic |
-| Amplifier gain with its load (plan: at least 74 dB at every corner) | at least 74 | 70.604 | dB | fs_hot_low cload=10p | 70.604 | 92.916 | missed on the schematic |
-| The tail's Vsd at the sf cold crossing (plan: at least 0.08 V) | at least 0.08 | 0.083003 | V | sf_cold_low cload=10p | 0.083003 | 0.083003 | met on the schematic |
-| The start-up lets go below 1.05 V | at most 1.05 | 1.046 | V | fs_cold_high | 0.62544 | 1.046 | met on the schematic |
-| Largest trim-switch Ron over the resistance of the segment it shorts, switches on | at most 0.05 | 0.045618 | ratio | ss_rlow_hot | 0.025751 | 0.045618 | met on the schematic |
-| The input pair's Vsd, the smaller of its two sides | at least 0.15 | 0.16531 | V | sf_cold_low cload=10p | 0.16531 | 0.22746 | met on the schematic |
+## The model
 
-The gain at fs, 125 C stays under the plan's 74 dB after three recorded attempts
-(docs/failures/stage1-cascode-bias-from-ground.md) and stands in signoff/pending with its best
-figure. Open items, with their reasons: `signoff/pending`.
+`vintor/model.py` reads like the core's equations (architecture, Model): from one corner's block
+data it fits VEB(I, T) of Q1 and of the eight Q2 units, solves I1 R1 = I2 R2 and
+VEB1(I1) - VEB2(I2) = I2 R3 + Vin(T), with the switches' Ron in R2 and the amplifier's input
+error Vin(T) in its real load, and returns Vout(T), the budget and the noise. Its block data come
+from the model bench (`benches/model.py`, vintor/blocks.py), one command bench that runs, at the
+corner and over -40 to 125 C: the pnp leaf against an emitter current forced from its own
+source (1 to 16 uA, never the circuit's leg currents), the resistor row at its working voltages,
+the amplifier with its inputs broken off the core and held by a servo so that its output sits at
+the nominal Vout (its Vin, gain, supply term and input noise), each trim switch's Ron at four
+source levels, and the whole circuit with ammeters on the emitters. From the whole run
+(`signoff run signoff/vintor.toml`; model against the circuit, drawn leaves extracted):
+
+| corner | model_match, mV (bar 2) | model box TC, ppm/C | circuit box TC (tc bench), ppm/C | model noise, uVrms |
+|---|---|---|---|---|
+| tt | 0.36 | 19.0 | 19.3 | 105.0 |
+| ss_cold | 0.31 | 21.0 | 21.6 | 99.3 |
+| ff_hot | 0.39 | 20.6 | 20.4 | 112.9 |
+
+The model's I1 and I2 fall within 0.005 uA of the circuit's ammeters at tt, and its trim
+transfer within 0.03 mV of the circuit's over the 32 codes at 27 C. `make budget CORNER=tt`
+prints the error terms and the noise split (docs/budget_tt.md); `make mc-long` the long yield
+run (runs/mc-long/record.md).
 
 ## Tools the project needs
 
@@ -144,7 +135,8 @@ figure. Open items, with their reasons: `signoff/pending`.
 
 ## Commands
 
-- Test command (what CI runs): `make test` — `make layout`, pytest, then `make signoff`.
+- Test command (what CI runs): `make test` — `make layout`, pytest, `make signoff`, then
+  `make datasheet-check`.
 - `make layout`: the drawn core (pnp array, resistor row, input pair) into `build/layout/`.
 - `make signoff`: `signoff run` whole on every configuration in signoff/ (the whole circuit,
   the crossings, the three leaves); fails if any ends in SIGNOFF FAIL.
@@ -161,5 +153,16 @@ figure. Open items, with their reasons: `signoff/pending`.
 - `make layout-png`: the pictures of the drawn leaves in docs/.
 - `make pnp`: the diode block alone beside the small pnp unit (design review, R6).
 - `make res`: regenerate the resistor block from its generator.
-- `make budget`, `make mc-long`, `make datasheet`: not built yet (they stop with an error and
-  stand in `signoff/pending`).
+- `make budget CORNER=tt`: the model's error terms (area ratio, offset, finite gain, resistor
+  ratio, switches) in mV at 27 C and ppm/C over the range, and its noise split (pnp flicker and
+  shot, resistor thermal, amplifier white and flicker) beside the noise deck's .noise total; it
+  runs the model bench, the noise deck and 30 amplifier-offset samples through signoff, and writes
+  a copy to build/budget_CORNER.md.
+- `make mc-long`: 10,000 model samples at tt, ss_cold and ff_hot from the mismatch rows' sigmas
+  (pnp_match_mc, res_match_mc, amp_offset, each run again at the corner), trimmed by the
+  project's bisection; yields of the trimmed Vout (+-6 mV at 1.62, 1.8, 1.98 V) and of the box
+  TC (60 ppm/C), each to be at least 99.9%; the record (pass or fail) in runs/mc-long/. Not part
+  of CI (about a quarter of an hour).
+- `make datasheet`: docs/datasheet.md and its curves from the whole runs of `make signoff`; it
+  refuses a missing or PARTIAL report and a missing locked row. `make datasheet-check` compares
+  a new whole run with the committed table (1%).
