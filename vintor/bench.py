@@ -34,9 +34,10 @@ LOOP_ERR_MAX = 0.01  # |v(xdut.a) - v(xdut.b)|: offset-sized when the loop holds
 
 # ngspice's default relative tolerance (1e-3) lets an operating point of this slow, high-gain
 # loop stop up to 0.3 mV off in Vout (a Vout(T) sweep showed steps of that size at -30, -15 and
-# 0 C that a tighter tolerance removes): the DC benches solve to 1 ppm and 1 nV
-# (docs/failures/dc-operating-point-tolerance.md)
-DC_TOLERANCES = "option reltol = 1e-6 vntol = 1e-9"
+# 0 C that a tighter tolerance removes): the DC benches solve to 10 ppm and 1 nV. At 1 ppm the
+# first point of the tc sweep at ss_cold (-40 C, 1.62 V) failed by every method
+# (docs/failures/dc-operating-point-tolerance.md).
+DC_TOLERANCES = "option reltol = 1e-5 vntol = 1e-9"
 
 # the temperature sweep of the tc and nominal benches: -40 to 125 C, both ends, 5 C steps
 SWEEP_TEMPS = tuple(range(-40, 126, 5))

@@ -35,7 +35,6 @@ from .bench import (DC_TOLERANCES, DESIGN_FILES, FIXTURE_FILE, SWEEP_TEMPS, Fixt
                     working_state)
 from .errors import SimError
 from .ngspice import Session
-from .trim import code_bits
 from .trimflow import TRIM_TEMP, TRIM_VDD, trim_at_nominal
 
 FORMAT = "vintor-block-data 1"
@@ -54,8 +53,7 @@ RES_DVEB = 0.073
 RES_SEG_DROP = (0.0036, 0.0073, 0.0146, 0.0292, 0.0584)  # seg0 .. seg4
 
 # the amplifier's servo: vd = SERVO_GAIN * (target - vout); vout then sits within a microvolt
-# of its target, and the output actually reached is kept with Vin. A higher servo gain leaves
-# Newton's method no room at the DC benches' tolerance (it failed at 1000).
+# of its target, and the output actually reached is kept with Vin
 SERVO_GAIN = 100.0
 GAIN_STEP = 0.005  # V, the output step that gives the DC gain
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -133,10 +131,12 @@ class BlockBenches:
         path.write_text(text)
         self.session.source(path)
 
-    def _at_temp(self, temp):
+    def _at_temp(self, temp, tight=True):
+        """Reset and set the temperature; tight: the DC benches' tolerances (vintor/bench.py)."""
         self.session.command("reset")
         self.session.command(f"option temp = {temp!r}")
-        self.session.command(DC_TOLERANCES)
+        if tight:
+            self.session.command(DC_TOLERANCES)
 
     # pnp -----------------------------------------------------------------------------------
     def pnp(self):
@@ -244,7 +244,11 @@ class BlockBenches:
         def vin_at(vdd, temp, target):
             s.command(f"alterparam vdd = {vdd!r}")
             s.command(f"alterparam vtarget = {target!r}")
-            self._at_temp(temp)
+            # at ngspice's own tolerance: at reltol 1e-4 to 1e-6 the servo's operating point
+            # failed at ss_cold, -40 C, by every method (servo gains 30 and 100); at tt its Vin
+            # at the default tolerance and at 1e-6 agree within 0.05 uV over the sweep
+            # (docs/failures/dc-operating-point-tolerance.md)
+            self._at_temp(temp, tight=False)
             s.analysis("op")
             vout = s.value("v(vout)")
             if abs(vout - target) > 1e-4:

@@ -14,26 +14,18 @@ then prints from the model (vintor/model.py):
 
 import argparse
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .errors import SimError
 from .measure import boxtc
-from .mclong import MC_RUNS, sample_values
+from .mclong import MC_RUNS, run, run_tool, sample_values
 from .model import VintorModel, budget, load_block_data, noise_split
 from .nominal import read_vnom
 from .parse import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def run(cmd):
-    print("+ " + cmd, flush=True)
-    if subprocess.run(cmd, shell=True, cwd=ROOT).returncode != 0:
-        raise SimError(f"'{cmd}' failed")
 
 
 def noise_total(path):
@@ -123,8 +115,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimError as exc:
-        print(f"budget: FAILED: {exc}", file=sys.stderr)
-        sys.exit(1)
+    run_tool(main, "budget", 1)

@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import SimError
-from .model import BlockData, Perturbation, VintorModel, load_block_data, T_REF
+from .model import Perturbation, VintorModel, load_block_data, T_REF
 from .nominal import read_vnom
 from .parse import parse_figures
 from .trim import bisect_code
@@ -81,10 +81,21 @@ def sample_values(folder, corner, name, count=MC_RUNS):
 
 
 def run(cmd):
+    """Run one signoff command from the project root; a non-zero exit raises."""
     print("+ " + cmd, flush=True)
     result = subprocess.run(cmd, shell=True, cwd=ROOT)
     if result.returncode != 0:
         raise SimError(f"'{cmd}' exited with {result.returncode}")
+
+
+def run_tool(main, name, fail_code):
+    """The command line of a make target: main()'s exit code, or fail_code with the reason on
+    stderr when a simulation or a file fails."""
+    try:
+        sys.exit(main())
+    except SimError as exc:
+        print(f"{name}: FAILED: {exc}", file=sys.stderr)
+        sys.exit(fail_code)
 
 
 def measure_sigmas(corner):
@@ -330,8 +341,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimError as exc:
-        print(f"mc-long: FAILED: {exc}", file=sys.stderr)
-        sys.exit(2)
+    run_tool(main, "mc-long", 2)
