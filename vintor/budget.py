@@ -14,6 +14,7 @@ then prints from the model (vintor/model.py):
 
 import argparse
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -80,17 +81,37 @@ def main(argv=None):
     args = ap.parse_args(argv)
     corner = args.corner
     vnom = read_vnom()
+    sources = []
+
+    def rel(path):
+        path = Path(path).resolve()
+        return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
     if args.blocks is None:
-        run(f"signoff sim signoff/vintor.toml model --corner {corner}")
+        cmd = f"signoff sim signoff/vintor.toml model --corner {corner}"
+        run(cmd)
         folder = ROOT / f"build/signoff/vintor.sim.model/spec/model/{corner}"
         args.blocks = folder / "blocks.json"
         args.circuit = folder / "circuit.json"
+        sources.append(f"block data and the circuit's Vout(T): `{cmd}`")
+    else:
+        sources.append(f"block data: {rel(args.blocks)}"
+                       + (f", the circuit's Vout(T): {rel(args.circuit)}" if args.circuit else ""))
     if args.noise_log is None:
-        run(f"signoff sim signoff/vintor.toml noise --corner {corner}")
+        cmd = f"signoff sim signoff/vintor.toml noise --corner {corner}"
+        run(cmd)
         args.noise_log = ROOT / f"build/signoff/vintor.sim.noise/spec/noise/{corner}/post.log"
+        sources.append(f".noise total: `{cmd}`")
+    else:
+        sources.append(f".noise total: {rel(args.noise_log)}")
     if args.offset_dir is None:
-        run(f"signoff sim signoff/vintor.toml amp_vin --corner {corner} --samples {MC_RUNS}")
+        cmd = f"signoff sim signoff/vintor.toml amp_vin --corner {corner} --samples {MC_RUNS}"
+        run(cmd)
         args.offset_dir = ROOT / "build/signoff/vintor.sim.amp_vin/spec/amp_vin"
+        sources.append(f"amplifier offset sigma: `{cmd}`")
+    else:
+        sources.append(f"amplifier offset sigma: the {MC_RUNS} samples under "
+                       f"{rel(args.offset_dir)}")
     model = VintorModel(load_block_data(args.blocks))
     circuit_vout = None
     if args.circuit:
@@ -105,12 +126,12 @@ def main(argv=None):
     if args.out:
         Path(args.out).write_text(
             f"# Error budget and noise split at {corner}\n\n"
-            f"Written by vintor/budget.py (`make budget CORNER={corner}`); do not edit. Source: "
-            f"the model on the block data of `signoff sim signoff/vintor.toml model --corner "
-            f"{corner}` (drawn leaves extracted, other blocks schematic), the amplifier's "
-            f"offset sigma from `signoff sim signoff/vintor.toml amp_vin --corner {corner} "
-            f"--samples {MC_RUNS}`, and the .noise total of `signoff sim signoff/vintor.toml "
-            f"noise --corner {corner}`.\n\n```\n{text}\n```\n")
+            f"Written by vintor/budget.py (`make budget CORNER={corner}`, here "
+            f"`python3 -m vintor.budget {' '.join(argv if argv is not None else sys.argv[1:])}`);"
+            f" do not edit. Source: the model (vintor/model.py) on the model bench's block data "
+            f"(drawn leaves extracted, other blocks schematic), beside the circuit's own figures. "
+            f"Inputs:\n\n" + "".join(f"- {s}\n" for s in sources)
+            + f"\n```\n{text}\n```\n")
     return 0
 
 
