@@ -296,8 +296,8 @@ def main(argv=None):
             given_sigmas = json.loads(Path(args.sigmas).read_text())
         except (OSError, json.JSONDecodeError) as exc:
             raise SimError(f"sigmas {args.sigmas}: {exc}") from exc
-    record = {"command": "python3 -m vintor.mclong " + " ".join(
-                  shlex.quote(a) for a in (sys.argv[1:] if argv is None else argv)),
+    record = {"command": " ".join(["python3 -m vintor.mclong"] + [
+                  shlex.quote(a) for a in (sys.argv[1:] if argv is None else argv)]),
               "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"),
               "vnom": vnom, "corners": {}, "sigmas": {}, "sources": {}}
     for k, corner in enumerate(corners):
