@@ -110,16 +110,26 @@ the nominal Vout (its Vin, gain, supply term and input noise), each trim switch'
 source levels, and the whole circuit with ammeters on the emitters. From the whole run
 (`signoff run signoff/vintor.toml`; model against the circuit, drawn leaves extracted):
 
-| corner | model_match, mV (bar 2) | model box TC, ppm/C | circuit box TC (tc bench), ppm/C | model noise, uVrms |
-|---|---|---|---|---|
-| tt | 0.36 | 19.0 | 19.3 | 105.0 |
-| ss_cold | 0.31 | 21.0 | 21.6 | 99.3 |
-| ff_hot | 0.39 | 20.6 | 20.4 | 112.9 |
+| corner | model_match, mV (bar 2) | model box TC, ppm/C | circuit box TC (tc bench), ppm/C | model noise, uVrms | .noise total (noise deck), uVrms |
+|---|---|---|---|---|---|
+| tt | 0.063 | 19.0 | 19.3 | 105.0 | 101.8 |
+| ss_cold | 0.060 | 21.1 | 21.3 | 99.3 | 95.4 |
+| ff_hot | 0.049 | 20.6 | 20.4 | 112.9 | 110.3 |
 
-The model's I1 and I2 fall within 0.005 uA of the circuit's ammeters at tt, and its trim
-transfer within 0.03 mV of the circuit's over the 32 codes at 27 C. `make budget CORNER=tt`
+The model's I1 and I2 fall within 0.001 uA of the circuit's ammeters at tt, and its trim
+transfer within 0.06 mV of the circuit's over the 32 codes at 27 C at the three corners. Against the
+plan's targets (architecture, Budgets), the budget at tt (docs/budget_tt.md, from the whole
+run's files) shows two terms over them: the amplifier's white noise, 65.7 uVrms at the output
+(plan 45; its input white level is 24 nV/rtHz), and the switches' Ron drift, 10.3 ppm/C or
+2.1 mV over the range (plan 0.5 mV). The rows they serve hold: noise 101.8 uVrms at tt (bar
+150) and box TC 19.3 ppm/C (bar 40). `make budget CORNER=tt`
 prints the error terms and the noise split (docs/budget_tt.md); `make mc-long` the long yield
-run (runs/mc-long/record.md).
+run (runs/mc-long/record.md, model): at tt, ss_cold and ff_hot each of 10,000 samples
+trims within 3.3 mV at 1.62, 1.8 and 1.98 V and keeps its box TC under 38.4 ppm/C (yields 100%,
+bar 99.9%). Its trimmed TC at tt, mean 21.6, sigma 2.5, max 33.6 ppm/C, is narrower than that of
+the tc bench's 30 samples (23.6, 3.3, 33.3 ppm/C, schematic with the drawn leaves extracted):
+the model draws the amplifier's offset as one number over temperature, where the circuit's
+offset moves with it.
 
 ## Tools the project needs
 

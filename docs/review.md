@@ -26,7 +26,7 @@ its reason.
 | C3 | The release level measured against half the final supply | startup bench prints v_release_v at every corner and both ramps | the sense node is measured against half the present supply (a bench-only source at v(vdd)/2); every corner, ramp and crossing has its release event, so the bench's may_fail is gone |
 | C4 | The bias cell's comments give ratios the amplifier no longer has | read at review | vintor_bias.sp carries the netlist's ratios: tail 5x, stage-2 source 24x, cascode bias 0.5x of the 25/1 pbias diode |
 | D1 | DRC, LVS and the rows are blind to placement | tests/test_placement_pnp.py, tests/test_placement_res.py, tests/test_placement_pair.py read the built GDS and check the arrangement (Q1 at the centre with the Q2 centroid on it and the sixteen ring dummies; each resistor's centroid within half a pitch of the row's centre with the end dummies; ABBA four times with equal centroids), each with a slipped table that it must reject; the layout fault tests/faults/q1_in_corner.patch (signoff/vintor_pnp.toml), which DRC and LVS pass and the placement test must catch | met: the three tests pass on the built layout and fail on their slips; the fault is caught |
-| D2 | The model's amplifier term assumes zero output at zero input; block data at one temperature | the amplifier's block bench (vintor/blocks.py, in the model bench) gives Vin(T), the input that holds its output at the nominal Vout with its inputs at the loaded leg's VEB1 and its real load, over -40 to 125 C, with its gain, its Vin at 1.62, 1.8 and 1.98 V and its input noise; Ron(T) of each switch at four source levels; the budget's finite-gain term is G (Vin(T) - Vin(27 C)); row model_match at tt, ss_cold and ff_hot; tests/test_model.py: an amplifier with 1.2 V out at zero input and 60 dB gives a finite-gain term under 0.1 mV (30 uV at most), block data missing a temperature end, the switch term, a part, or garbled, are refused | met: model_match 0.36 mV at tt, 0.31 at ss_cold, 0.39 at ff_hot (whole run, drawn leaves extracted); finite-gain term 0.36 ppm/C at tt (Vin -9 to -13 uV over the range, gain 85 to 87 dB); the tests pass |
-| D3 | The model's checks could be built so that they cannot fail | the pnp bench forces 1 to 16 uA from its own sources (never the circuit's leg currents); the model solves I1 and I2 itself and prints them beside the circuit's ammeters (`legs:` lines of the model bench); tests/test_model.py: R3 +5% with the circuit's Vout(T) kept gives vout_err_mv above 2 mV; mc-long at tt, ss_cold and ff_hot with the whole amplifier's offset (row amp_offset, 30 samples), the pnp's dVEB (pnp_match_mc) and the resistor units (res_match_mc), the supply term, a 99.9% bar on each yield; tests/test_mclong.py: sigmas with a known 2% failure rate must exit non-zero; the second circuit fault tests/faults/trimsw_bit3_narrow.patch in an undrawn block (trim switches), caught by trimsw_ron | met: I1, I2 of the model within 0.01 uA of the circuit's at tt; the R3 test gives 33 mV; the 2% case (only the offset drawn, sigma 1.37 mV: the trimmed TC passes 60 ppm/C beyond +3.07 and -3.35 mV) exits 1 with 1.96% of 20,000 samples failing; the fault is caught and moves the model's figures (at tt on a copy: trim code 16 to 15, model box TC 19.0 to 28.4 ppm/C, switch term 2.82 to 2.42 mV); each new mismatch row fails its slip (scratch copies, signoff/vintor.toml, vintor_pnp.toml, vintor_res.toml); mc-long record: runs/mc-long/record.md |
+| D2 | The model's amplifier term assumes zero output at zero input; block data at one temperature | the amplifier's block bench (vintor/blocks.py, in the model bench) gives Vin(T), the input that holds its output at the nominal Vout with its inputs at the loaded leg's VEB1 and its real load, over -40 to 125 C, with its gain, its Vin at 1.62, 1.8 and 1.98 V and its input noise; Ron(T) of each switch at four source levels; the budget's finite-gain term is G (Vin(T) - Vin(27 C)); row model_match at tt, ss_cold and ff_hot; tests/test_model.py: an amplifier with 1.2 V out at zero input and 60 dB gives a finite-gain term under 0.1 mV (30 uV at most), block data missing a temperature end, the switch term, a part, or garbled, are refused | met: model_match 0.063 mV at tt, 0.060 at ss_cold, 0.049 at ff_hot (whole run, drawn leaves extracted); finite-gain term 0.36 ppm/C at tt (Vin -9.0 to -19.8 uV over the range, gain 82 to 87 dB with the servo bench's load); the tests pass |
+| D3 | The model's checks could be built so that they cannot fail | the pnp bench forces 1 to 16 uA from its own sources (never the circuit's leg currents); the model solves I1 and I2 itself and prints them beside the circuit's ammeters (`legs:` lines of the model bench); tests/test_model.py: R3 +5% with the circuit's Vout(T) kept gives vout_err_mv above 2 mV; mc-long at tt, ss_cold and ff_hot with the whole amplifier's offset (row amp_offset, 30 samples), the pnp's dVEB (pnp_match_mc) and the resistor units (res_match_mc), the supply term, a 99.9% bar on each yield; tests/test_mclong.py: sigmas with a known 2% failure rate must exit non-zero; the second circuit fault tests/faults/trimsw_bit3_narrow.patch in an undrawn block (trim switches), caught by trimsw_ron | met: I1, I2 of the model within 0.001 uA of the circuit's at tt; the R3 test gives 33 mV; the 2% case (only the offset drawn, sigma 1.37 mV: the trimmed TC passes 60 ppm/C beyond +3.07 and -3.35 mV) exits 1 with 1.96% of 20,000 samples failing; the fault is caught and moves the model's figures (at tt on a copy: trim code 16 to 15, model box TC 19.0 to 28.4 ppm/C, switch term 2.82 to 2.42 mV); each new mismatch row fails its slip (scratch copies, signoff/vintor.toml, vintor_pnp.toml, vintor_res.toml); mc-long record: runs/mc-long/record.md |
 | D4 | The crossing rows miss two of C1's symptoms; only the top configuration had the layouts | the project's rows a0_db (every corner) and tail_vsd (ss_cold, sf cold crossing) in signoff/vintor.toml and signoff/vintor_cross.toml; both include signoff/vintor.library.toml with the three layouts; the vcp fault fails in the crossing file | rows in both; both simulate the extracted leaves; tail_vsd met (0.139 V, 0.083 V); a0_db met at the five corners, missed at fs, 125 C (listed) |
 | D5 | The datasheet could print whichever run was last | `make datasheet` (vintor/datasheet.py) builds docs/datasheet.md from each configuration's report.json of a whole run and refuses a missing, PARTIAL or cut report and a missing locked row; each figure is stamped with its configuration, corner, source and the circuit's commit; CI runs `make datasheet-check` after its whole run and fails on a figure moved by more than 1%, a row in one table only, or a changed status or source; tests/test_datasheet.py on the project's own cases (a PARTIAL report, a missing report, a missing locked row, a figure moved by 2% and by 0.5%, a garbled curve file) | met: docs/datasheet.md from the whole runs of this landing; the tests pass |

@@ -1,0 +1,35 @@
+# Error budget and noise split at tt
+
+Written by vintor/budget.py (`make budget CORNER=tt`, here `python3 -m vintor.budget --corner tt --blocks build/signoff/vintor/spec/model/tt/blocks.json --circuit build/signoff/vintor/spec/model/tt/circuit.json --noise-log build/signoff/vintor/spec/noise/tt/post.log --offset-dir build/signoff/vintor/spec/amp_vin --out docs/budget_tt.md`); do not edit. Source: the model (vintor/model.py) on the model bench's block data (drawn leaves extracted, other blocks schematic), beside the circuit's own figures. Inputs:
+
+- block data: build/signoff/vintor/spec/model/tt/blocks.json, the circuit's Vout(T): build/signoff/vintor/spec/model/tt/circuit.json
+- .noise total: build/signoff/vintor/spec/noise/tt/post.log
+- amplifier offset sigma: the 30 samples under build/signoff/vintor/spec/amp_vin
+
+```
+Budget at tt (model on the block data of the model bench; code 16, 1.8 V)
+
+term                                       mV at 27 C      ppm/C
+core (VEB1 + G VT ln(8 R2/R1))               1219.623     -43.29
+area ratio                                      7.803      42.67
+input error at 27 C (trimmed)                   0.062       0.00
+finite gain                                    -0.000       0.36
+resistor ratio                                 -0.000       0.00
+switches (Ron)                                  2.824      10.28
+offset (one sigma)                              1.699       0.00
+sum of the terms = model Vout at 27 C, V      1.22749
+
+box TC, model: 19.02 ppm/C; circuit (the model bench's whole-circuit sweep): 19.27 ppm/C
+(ppm/C of a term: its value at 125 C less that at -40 C, over Vnom and 165 C; the offset term is one sigma of G Vos and is trimmed out with the rest at 27 C)
+
+Output noise, 10 Hz to 100 kHz, at 27 C (model: each source through the core's low-frequency equations)
+
+pnp shot                                     22.9 uVrms
+pnp flicker                                  62.4 uVrms
+resistor thermal                             47.1 uVrms
+amplifier white                              65.7 uVrms
+amplifier flicker                             7.6 uVrms
+total (in quadrature)                       105.0 uVrms
+.noise total, noise deck, same corner       101.8 uVrms
+(legs I1 7.271 uA, I2 3.634 uA; amplifier input noise white 24.0 nV/rtHz, flicker corner 146 Hz, its gain to vout 8.65)
+```
