@@ -34,10 +34,9 @@ import numpy as np
 from .bench import (DC_TOLERANCES, DESIGN_FILES, FIXTURE_FILE, SWEEP_TEMPS, Fixture,
                     working_state)
 from .errors import SimError
+from .model import FORMAT
 from .ngspice import Session
 from .trimflow import TRIM_TEMP, TRIM_VDD, trim_at_nominal
-
-FORMAT = "vintor-block-data 1"
 
 # forced emitter current of the pnp bench: 1 to 16 uA in 0.25 uA steps, both Q1 and Q2
 PNP_I_START = 1.0e-6
@@ -65,9 +64,6 @@ NOISE_F = (1.0, 1e6)  # Hz, the amplifier's input-noise sweep, 10 points a decad
 SW_DELTA = 1e-3
 SW_LEVEL_STEP = (-0.2, -0.1, 0.0, 0.1)
 
-# the core's parts, by unit count (ip/vintor_res.sp): used only to print the unit resistor
-R1_UNITS = 34
-
 
 def _deck(env, title, body):
     lines = [f"* {title}", f".include {env.header}", f".include {env.netlist}"]
@@ -76,14 +72,10 @@ def _deck(env, title, body):
     return "\n".join(lines)
 
 
-def _read(path):
-    return path.read_text()
-
-
 def amp_core_lines(env):
     """The flat top level (benches/core_blocks.spi) with the amplifier's inputs moved from the
     core's nodes a and b to ina and inb. The amplifier's line must be there exactly once."""
-    src = _read(env.root / "benches" / "core_blocks.spi").splitlines()
+    src = (env.root / "benches" / "core_blocks.spi").read_text().splitlines()
     old = "xea   vdd vss a b vea pbias vintor_ea"
     hits = [i for i, line in enumerate(src) if line.split() == old.split()]
     if len(hits) != 1:

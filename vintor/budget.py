@@ -52,6 +52,11 @@ def report(model, vnom, circuit_vout, noise_uvrms, offset_sigma, corner):
                  + (f"; circuit (the model bench's whole-circuit sweep): "
                     f"{boxtc(d.temps, circuit_vout, vnom):.2f} ppm/C"
                     if circuit_vout is not None else ""))
+    r_unit = result["r_unit"]
+    j = model.index(27)
+    tc1 = np.polyfit(d.temps - 27.0, r_unit / r_unit[j], 2)
+    lines.append(f"unit resistor (R3 over its 10 units): {r_unit[j] / 1e3:.4f} kohm at 27 C, "
+                 f"TC {tc1[1] * 1e6:.0f} ppm/C and {tc1[0] * 1e6:.2f} ppm/C^2 about 27 C")
     lines.append("(ppm/C of a term: its value at 125 C less that at -40 C, over Vnom and 165 C;"
                  " the offset term is one sigma of G Vos and is trimmed out with the rest at"
                  " 27 C)")

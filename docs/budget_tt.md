@@ -20,6 +20,7 @@ offset (one sigma)                              1.699       0.00
 sum of the terms = model Vout at 27 C, V      1.22749
 
 box TC, model: 19.02 ppm/C; circuit (the model bench's whole-circuit sweep): 19.27 ppm/C
+unit resistor (R3 over its 10 units): 2.0052 kohm at 27 C, TC 452 ppm/C and 1.09 ppm/C^2 about 27 C
 (ppm/C of a term: its value at 125 C less that at -40 C, over Vnom and 165 C; the offset term is one sigma of G Vos and is trimmed out with the rest at 27 C)
 
 Output noise, 10 Hz to 100 kHz, at 27 C (model: each source through the core's low-frequency equations)
