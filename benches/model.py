@@ -5,10 +5,11 @@ Writes the block data to blocks.json in SIGNOFF_DIR. Prints `vout_err_mv`, the l
 |model - circuit| of Vout over -40 to 125 C at the circuit's trimmed code and the corner's
 supply (row model_match), and `trim_err_mv`, the largest |model - circuit| over the 32 codes at
 27 C and 1.8 V, then the budget's terms (`<term>_mv` at 27 C, `<term>_ppm` over the range),
-the model's box TC and its output noise vn_uvrms (no rows). On stderr, one line a temperature and a code (`vout_t: temp=T
-circuit_v=X model_v=Y`, `trim_transfer: code=N circuit_v=X model_v=Y`) and the leg currents of
-the model beside the circuit's (`legs: ...`). Exits non-zero when a simulation fails. Run from
-the project root with the SIGNOFF_* environment of a command bench.
+the model's box TC and its output noise vn_uvrms (no rows). On stderr, one line a temperature
+and a code (`vout_t: temp=T circuit_v=X model_v=Y`, `trim_transfer: code=N circuit_v=X
+model_v=Y`) and the leg currents of the model beside the circuit's (`legs: ...`). Exits
+non-zero when a simulation fails. Run from the project root with the SIGNOFF_* environment of a
+command bench.
 """
 
 import sys
@@ -54,11 +55,9 @@ def main():
     # the budget's terms at 27 C and over the range, and the model's noise (no rows: `make
     # budget` prints them in full)
     result = budget(model, vnom)
-    j = model.index(27)
-    span = model.temps[-1] - model.temps[0]
-    for key, values in result["terms"].items():
-        emit(f"{key}_mv", values[j] * 1e3)
-        emit(f"{key}_ppm", (values[-1] - values[0]) / (vnom * span) * 1e6)
+    for key, (mv, ppm) in result["figures"].items():
+        emit(f"{key}_mv", mv)
+        emit(f"{key}_ppm", ppm)
     emit("tc_model_ppm", result["box_tc"])
     emit("vn_uvrms", noise_split(model)["uvrms"]["total"])
 

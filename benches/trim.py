@@ -13,9 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from vintor.bench import BenchEnv, Fixture, emit, run_main  # noqa: E402
 from vintor.nominal import read_vnom  # noqa: E402
-from vintor.trimflow import TRIM_TEMP, trim_at_nominal  # noqa: E402
-
-SUPPLIES = (1.62, 1.8, 1.98)
+from vintor.trimflow import SUPPLIES, TRIM_TEMP, trim_at_nominal  # noqa: E402
 
 
 def main():

@@ -36,7 +36,7 @@ from .bench import (DC_TOLERANCES, DESIGN_FILES, FIXTURE_FILE, SWEEP_TEMPS, Fixt
 from .errors import SimError
 from .model import FORMAT
 from .ngspice import Session
-from .trimflow import TRIM_TEMP, TRIM_VDD, trim_at_nominal
+from .trimflow import SUPPLIES, TRIM_TEMP, TRIM_VDD, trim_at_nominal
 
 # forced emitter current of the pnp bench: 1 to 16 uA in 0.25 uA steps, both Q1 and Q2
 PNP_I_START = 1.0e-6
@@ -55,7 +55,6 @@ RES_SEG_DROP = (0.0036, 0.0073, 0.0146, 0.0292, 0.0584)  # seg0 .. seg4
 # of its target, and the output actually reached is kept with Vin
 SERVO_GAIN = 100.0
 GAIN_STEP = 0.005  # V, the output step that gives the DC gain
-SUPPLIES = (1.62, 1.8, 1.98)
 NOISE_F = (1.0, 1e6)  # Hz, the amplifier's input-noise sweep, 10 points a decade
 
 # the switch bench: 1 mV across the switch, its source at four levels about the nominal Vout,
@@ -85,11 +84,13 @@ def amp_core_lines(env):
     return src
 
 
-def flat_core_body(env, code, nodeset):
+def flat_core_body(env, code, nodeset, core=None):
     """Deck lines of the whole top level as the loop bench wires it (core_blocks.spi and
-    core_startup.spi, with the emitter ammeters) in the bench fixture, at {vdd} and {code}."""
-    return [
-        f".include {env.root / 'benches' / 'core_blocks.spi'}",
+    core_startup.spi, with the emitter ammeters) in the bench fixture, at {vdd} and {code};
+    core: lines that stand in for core_blocks.spi (the amplifier bench's open copy)."""
+    if core is None:
+        core = [f".include {env.root / 'benches' / 'core_blocks.spi'}"]
+    return core + [
         f".include {env.root / 'benches' / 'core_startup.spi'}",
         f".include {env.root / FIXTURE_FILE}",
         f".param code={code} tramp=1e-6 cload=10p",
@@ -218,17 +219,14 @@ class BlockBenches:
     # amp -----------------------------------------------------------------------------------
     def amp(self, code):
         """Vin(T) and A(T) at the corner's supply, Vin at three supplies at 27 C, input noise."""
-        body = amp_core_lines(self.env) + [
-            f".include {self.env.root / 'benches' / 'core_startup.spi'}",
-            f".include {self.env.root / FIXTURE_FILE}",
-            f".param code={code} tramp=1e-6 cload=10p vtarget={self.vnom!r}",
-            "vsup sup 0 dc {vdd}",
+        body = flat_core_body(self.env, code, f"{FLAT_NODESET} v(vd)=0",
+                              core=amp_core_lines(self.env)) + [
+            f".param vtarget={self.vnom!r}",
             "* the inputs at the loaded leg's VEB1 +- vd/2; vnz is the noise input",
             "bina ina0 0 v = v(a) + v(vd)/2",
             "vnz  ina ina0 dc 0 ac 1",
             "binb inb 0 v = v(a) - v(vd)/2",
             f"bvd  vd 0 v = {SERVO_GAIN!r}*(vtarget - v(vout))",
-            f".nodeset {FLAT_NODESET} v(vd)=0",
         ]
         self._source("model_amp", _deck(self.env, "model block bench: amp", body))
         s = self.session

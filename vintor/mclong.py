@@ -30,10 +30,13 @@ from pathlib import Path
 import numpy as np
 
 from .errors import SimError
-from .model import Perturbation, VintorModel, load_block_data, T_REF
+from .measure import boxtc
+from .model import (R1_UNITS, R2A_UNITS, R3_UNITS, Perturbation, T_REF, VintorModel,
+                    load_block_data)
 from .nominal import read_vnom
 from .parse import parse_figures
 from .trim import bisect_code
+from .trimflow import SUPPLIES, TRIM_VDD
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -43,19 +46,16 @@ MC_RUNS = 30          # mismatch samples of each sigma run
 VOUT_WINDOW = 6e-3    # V, the specification's trimmed-Vout limit
 TC_MAX = 60.0         # ppm/C, the specification's box TC on mismatch samples
 YIELD_MIN = 0.999
-SUPPLIES = (1.62, 1.8, 1.98)
-TRIM_VDD = 1.8
 
-# the resistor row by units (ip/vintor_res.sp): series counts and parallel groups of each part
-R1_SERIES = 34
-R3_SERIES = 10
-R2A_SERIES = 59      # with a half unit (2 in parallel) and a quarter unit (4 in parallel)
+# the resistor row by units (ip/vintor_res.sp): R1 and R3 in series, R2a 59 in series with a
+# half unit (2 in parallel) and a quarter unit (4 in parallel), each segment's parts
+R2A_SERIES = 59
 SEG_PARTS = ((0, 2), (1, 0), (2, 0), (4, 0), (8, 0))  # (series units, parallel units), bit 0..4
 # relative variance of R2/R3 and R2/R1 at code 16 for a unit sigma of 1: R2 is 67 series units,
 # a half unit of two in parallel and a quarter of four: (67 + 0.25/2 + 0.0625/4) / 67.75^2
 R2_REL_VAR = (67 + 0.25 / 2 + 0.0625 / 4) / 67.75 ** 2
-R2R3_VAR = R2_REL_VAR + 1 / R3_SERIES
-R2R1_VAR = R2_REL_VAR + 1 / R1_SERIES
+R2R3_VAR = R2_REL_VAR + 1 / R3_UNITS
+R2R1_VAR = R2_REL_VAR + 1 / R1_UNITS
 
 
 # ---- the sigmas ----------------------------------------------------------------------------------
@@ -135,7 +135,7 @@ def ci_tc_samples():
     return sample_values(ROOT / "build/signoff/vintor.sim.tc/spec/tc", "tt", "tc_ppm")
 
 
-# ---- the draws -------------------------------------------------------------------------------------
+# ---- the draws ---------------------------------------------------------------------------------
 
 def _series(u):
     return np.mean(1 + u, axis=-1)
@@ -149,11 +149,11 @@ def draw(sigmas, n, rng):
     """One Perturbation of n samples: every resistor unit drawn alone, dVEB, the offset."""
     s = sigmas["r_unit"]
     units = lambda k: rng.normal(0.0, s, size=(n, k))  # noqa: E731
-    r1 = _series(units(R1_SERIES))
-    r3 = _series(units(R3_SERIES))
+    r1 = _series(units(R1_UNITS))
+    r3 = _series(units(R3_UNITS))
     # R2a = 59 units + a half (2 in parallel) + a quarter (4 in parallel), over 59.75
     r2a = (R2A_SERIES * _series(units(R2A_SERIES)) + 0.5 * _parallel(units(2))
-           + 0.25 * _parallel(units(4))) / (R2A_SERIES + 0.75)
+           + 0.25 * _parallel(units(4))) / R2A_UNITS
     seg = np.stack([_series(units(k)) if k else _parallel(units(p)) for k, p in SEG_PARTS],
                    axis=-1)
     return Perturbation(dveb1=rng.normal(0.0, sigmas["dveb_v"], size=n), r1=r1, r3=r3,
@@ -178,14 +178,13 @@ def run_corner(model, sigmas, vnom, n, seed):
         codes[k] = bisect_code(lambda c, k=k: table[c, k], vnom).code
     err = np.empty((len(SUPPLIES), n))
     tc = np.empty(n)
-    span = model.temps[-1] - model.temps[0]
     for code in np.unique(codes):
         idx = np.nonzero(codes == code)[0]
         sub = subset(pert, idx)
         for m, vdd in enumerate(SUPPLIES):
             err[m, idx] = model.solve(T_REF, int(code), sub, vdd=vdd).vout - vnom
-        vt = model.vout_t(int(code), sub)  # [temp, sample] at the corner's supply
-        tc[idx] = (vt.max(axis=0) - vt.min(axis=0)) / (vnom * span) * 1e6
+        # Vout [temp, sample] at the corner's supply
+        tc[idx] = boxtc(model.temps, model.vout_t(int(code), sub), vnom)
     worst_err = np.max(np.abs(err), axis=0)
     ok_vout = worst_err <= VOUT_WINDOW
     ok_tc = tc <= TC_MAX
@@ -209,7 +208,7 @@ def run_corner(model, sigmas, vnom, n, seed):
     }
 
 
-# ---- the record ------------------------------------------------------------------------------------
+# ---- the record --------------------------------------------------------------------------------
 
 def write_record(folder, record):
     folder = Path(folder)

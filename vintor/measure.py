@@ -20,17 +20,22 @@ def boxtc(temps, vouts, vnom):
     """Box-method temperature coefficient in ppm/C.
 
     TC = (max V - min V) / (vnom * (Tmax - Tmin)) * 1e6. The temperatures may come in any order.
+    vouts may also be an array [temp, sample, ...]: then one TC a sample, as an array.
     """
     t = _finite_1d("temps", temps)
-    v = _finite_1d("vouts", vouts)
-    if t.size != v.size or t.size < 2:
-        raise SimError(f"boxtc: need two or more (T, V) pairs, got {t.size} and {v.size}")
+    v = np.asarray(vouts, dtype=float)
+    if v.ndim == 0 or t.size != v.shape[0] or t.size < 2:
+        raise SimError(f"boxtc: need two or more (T, V) pairs, got {t.size} temperatures and "
+                       f"vouts of shape {v.shape}")
+    if not np.all(np.isfinite(v)):
+        raise SimError("vouts: non-finite value")
     if not (math.isfinite(vnom) and vnom > 0):
         raise SimError(f"boxtc: vnom must be a positive number, got {vnom!r}")
     span = t.max() - t.min()
     if span <= 0:
         raise SimError("boxtc: the temperatures span no range")
-    return float((v.max() - v.min()) / (vnom * span) * 1e6)
+    tc = (v.max(axis=0) - v.min(axis=0)) / (vnom * span) * 1e6
+    return float(tc) if v.ndim == 1 else tc
 
 
 def _segment_power(fa, fb, sa, sb):

@@ -33,6 +33,10 @@ T_HIGH = 125.0
 T_REF = 27.0
 AREA_RATIO = 8           # Q2 has eight units of Q1's
 SEGMENTS = 5             # trim segments seg0 .. seg4, bit k shorts seg k when it is 0
+# the resistor row by unit count (ip/vintor_res.sp): R2 = R2a + code/2 units
+R1_UNITS = 34
+R3_UNITS = 10
+R2A_UNITS = 59.75
 VEB_FIT_DEGREE = 3       # VEB against ln(I) at each temperature
 VEB_FIT_RESIDUAL = 20e-6  # V: a worse fit is an error
 SW_EXTRAPOLATE = 0.05    # V: Ron is interpolated in its source level, extrapolated this far
@@ -377,11 +381,7 @@ class VintorModel:
 
     def trim(self, vnom, pert=NOMINAL, vdd=1.8):
         """The project's bisection on the model at 27 C (vintor/trim.py), one sample."""
-        if not np.isclose(vdd, self.data.vdd):
-            f = lambda c: float(self.solve(T_REF, c, pert, vdd=vdd).vout)  # noqa: E731
-        else:
-            f = lambda c: float(self.solve(T_REF, c, pert).vout)  # noqa: E731
-        return bisect_code(f, vnom)
+        return bisect_code(lambda c: float(self.solve(T_REF, c, pert, vdd=vdd).vout), vnom)
 
 
 def vout_error_mv(model_vout, circuit_vout):
@@ -424,10 +424,10 @@ def budget(model, vnom, code=None, offset_sigma=None):
     vin = np.array([float(s.vin) for s in sols])
     dveb = np.array([float(s.dveb) for s in sols])
     jref = model.index(T_REF)
-    # unit counts of the row at this code: R1 34, R3 10, R2 59.75 + code/2 units
-    r_unit = d.r3 / 10.0
-    g_units = (59.75 + code / 2.0) / 10.0
-    r2r1_units = (59.75 + code / 2.0) / 34.0
+    # unit counts of the row at this code
+    r_unit = d.r3 / R3_UNITS
+    g_units = (R2A_UNITS + code / 2.0) / R3_UNITS
+    r2r1_units = (R2A_UNITS + code / 2.0) / R1_UNITS
     r2r1 = np.array([float(s.r2) for s in sols]) / d.r1
     ideal = veb1 + g * vt_t * np.log(AREA_RATIO * r2r1)
     # the resistor row's own ratios, switches ideal (their Ron is the switch term)
@@ -438,21 +438,21 @@ def budget(model, vnom, code=None, offset_sigma=None):
     terms = {
         "core": ideal,
         "area_ratio": g * (dveb - vt_t * np.log(AREA_RATIO * i_ratio)),
-        "input_error": -g * vin[jref] + 0 * vin,
+        "input_error": -g * vin[jref],
         "finite_gain": -g * (vin - vin[jref]),
         "resistor_ratio": ((g_row - g_units) * vt_t * np.log(AREA_RATIO * r2r1_row)
                            + g_units * vt_t * np.log(r2r1_row / r2r1_units)),
         "switches": vout - no_sw,
     }
     span = temps[-1] - temps[0]
-    rows = []
-    for key, values in terms.items():
-        rows.append((TERM_NAMES[key], values[jref] * 1e3,
-                     (values[-1] - values[0]) / (vnom * span) * 1e6))
+    # each term: (mV at 27 C, ppm/C over the range)
+    figures = {key: (values[jref] * 1e3, (values[-1] - values[0]) / (vnom * span) * 1e6)
+               for key, values in terms.items()}
     if offset_sigma is not None:
-        rows.append((TERM_NAMES["offset"], g[jref] * offset_sigma * 1e3, 0.0))
+        figures["offset"] = (g[jref] * offset_sigma * 1e3, 0.0)
+    rows = [(TERM_NAMES[key], mv, ppm) for key, (mv, ppm) in figures.items()]
     total = ideal + terms["area_ratio"] - g * vin
-    return {"rows": rows, "terms": terms, "vout": vout, "sum": total,
+    return {"rows": rows, "figures": figures, "terms": terms, "vout": vout, "sum": total,
             "box_tc": boxtc(temps, vout, vnom), "r_unit": r_unit, "g": g}
 
 

@@ -17,9 +17,9 @@ from pathlib import Path
 from .errors import SimError
 from .parse import parse_figures
 from .trim import BITS
+from .trimflow import SUPPLIES
 
 DEFAULT_FOLDER = Path("build/signoff/vintor.sim.trim/spec/trim")
-SUPPLIES = (1.62, 1.8, 1.98)
 TOP_CODE = (1 << BITS) - 1
 
 

@@ -6,6 +6,8 @@ from .trim import bisect_code
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+# the supplies at which the trimmed Vout is held (the specification's vout_trim row)
+SUPPLIES = (1.62, 1.8, 1.98)
 
 
 def trim_at_nominal(fixture, vnom):
