@@ -30,7 +30,10 @@ and decks as signoff/vintor.toml (signoff/vintor.library.toml, signoff/vintor.be
 
 ## The last scan
 
-After the repairs of this round (docs/review.md, C1 to C4; docs/failures/). Each cell is the
+After the repairs of the drawn-core round (docs/review.md, C1 to C4; docs/failures/), run again
+on the circuit of the model's landing (its benches now with ammeters on the emitters and the
+psrr and loop decks writing their curves): only the settling time moved, by 0.1 us in two
+cases, and no case missed anything new. Each cell is the
 worst figure of the case over its ramps, loads and codes (Vout: both ends); a star marks a miss
 of the specification's limit or of the project's row (residual in nA). Source: schematic of the
 undrawn blocks with the extracted pnp array, resistor row and input pair.
@@ -41,7 +44,7 @@ undrawn blocks with the extracted pnp array, resistor row and input pair.
 | ff, R C high, -40 C, 1.98 V | 1.2229 | 4.8 | 0.30 | 92.4 | 72.8 | 0.657 | 0.170 | 88.9 | 107.3 | 0.935 | 0.394 | 0.023 |
 | ff, R C high, 125 C, 1.98 V | 1.2219 | 7.5 | 0.94 | 78.0 | 68.5 | 1.249 | 0.215 | 98.3 | 120.0 | 0.627 | 0.331 | 0.029 |
 | ff, R C low, -40 C, 1.62 V | 1.2231 | 3.3 | 0.12 | 92.3 | 69.4 | 0.290 | 0.181 | 84.3 | 98.5 | 0.875 | 0.353 | 0.031 |
-| ff, R C low, 125 C, 1.62 V | 1.2240 | 8.0 | 0.54 | 79.1 | 65.4 | 0.876 | 0.230 | 70.5 | 111.5 | 0.559 | 0.271 | 0.038 |
+| ff, R C low, 125 C, 1.62 V | 1.2240 | 8.1 | 0.54 | 79.1 | 65.4 | 0.876 | 0.230 | 70.5 | 111.5 | 0.559 | 0.271 | 0.038 |
 | fs, -40 C, 1.62 V | 1.2245 | 4.7 | 0.07 | 90.3 | 70.5 | 0.356 | 0.176 | 85.5 | 86.7 | 0.989 | 0.427 | 0.026 |
 | fs, -40 C, 1.98 V | 1.2245 | 3.8 | 0.19 | 92.9 | 71.4 | 0.711 | 0.182 | 87.0 | 85.0 | 1.046 | 0.508 | 0.026 |
 | fs, 125 C, 1.62 V | 1.2244 | 6.6 | 0.43 | 70.6 * | 67.2 | 0.945 | 0.217 | 57.8 | 107.5 | 0.672 | 0.302 | 0.032 |
@@ -52,7 +55,7 @@ undrawn blocks with the extracted pnp array, resistor row and input pair.
 | sf, 125 C, 1.98 V | 1.2220 | 8.1 | 0.91 | 81.0 | 66.8 | 1.024 | 0.217 | 87.3 | 129.9 | 0.587 | 0.315 | 0.040 |
 | ss, R C high, -40 C, 1.98 V | 1.2247 | 4.5 | 0.20 | 92.3 | 72.6 | 0.493 | 0.163 | 87.2 | 93.7 | 1.014 | 0.468 | 0.031 |
 | ss, R C high, 125 C, 1.98 V | 1.2240 | 7.9 | 0.69 | 86.2 | 69.2 | 1.083 | 0.212 | 97.5 | 110.8 | 0.697 | 0.343 | 0.034 |
-| ss, R C low, -40 C, 1.62 V | 1.2251 | 2.1 | 0.07 | 92.3 | 69.0 | 0.126 | 0.174 | 71.7 | 86.3 | 0.952 | 0.422 | 0.041 |
+| ss, R C low, -40 C, 1.62 V | 1.2251 | 2.2 | 0.07 | 92.3 | 69.0 | 0.126 | 0.174 | 71.7 | 86.3 | 0.952 | 0.422 | 0.041 |
 | ss, R C low, 125 C, 1.62 V | 1.2263 | 7.8 | 0.40 | 86.8 | 65.9 | 0.711 | 0.227 | 94.9 | 103.1 | 0.625 | 0.283 | 0.046 |
 <!-- end of table -->
 
