@@ -2,7 +2,8 @@
 * between the amplifier's output and the vout net, with {cload} of load (benches/core_blocks.spi).
 * First the operating point: vout 1.10 to 1.34 V, both legs on and |a - b| under 10 mV (the
 * loop in control), else no figure is printed. Prints tail_vsd_v and isink_ua (the operating
-* point) and pair_vsd_v (the smaller Vsd of the pair's two sides), then pm_deg, beta_ratio
+* point) and pair_vsd_v (the smaller Vsd of the pair's two sides), then pm_deg, gm_db (the gain
+* margin: minus the loop gain where its phase passes -180 deg), beta_ratio
 * (v(b)/v(a) for a small signal at vout at 1 mHz: negative over positive feedback), t0_db (the
 * loop gain at 1 mHz) and a0_db (the amplifier's gain with its real load: t0 over beta- -
 * beta+). The voltage injection alone reads about 20 dB higher: the stage-2 output resistance
@@ -49,6 +50,12 @@ meas ac fc_hz when mag=0 fall=1
 meas ac phc find ph when mag=0 fall=1
 let pm = phc + 180
 echo "pm_deg = $&pm"
+* gain margin: the loop gain below 0 dB where its phase first falls through -180 deg (a loop
+* whose phase never gets there fails this measure, and the run with it)
+meas ac f180_hz when ph=-180 fall=1
+meas ac mag180 find mag at=f180_hz
+let gm = -mag180
+echo "gm_db = $&gm"
 let br = real(ac1.bb[0]/ac1.ba[0])
 echo "beta_ratio = $&br"
 let t0r = real(mag[0])
