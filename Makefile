@@ -73,9 +73,12 @@ res:
 	$(PYTHON) ip/gen_vintor_res.py
 
 ## budget: the model's error budget and noise split at one corner, beside the circuit's box TC
-##         and the noise deck's .noise total, e.g. make budget CORNER=tt
+##         and the noise deck's .noise total, e.g. make budget CORNER=tt, or at a crossing
+##         corner of its own configuration: make budget CONFIG=signoff/vintor_noise.toml
+##         CORNER=sf_hot_low
 budget:
-	$(PYTHON) -m vintor.budget --corner $(SIM_CORNER) --out build/budget_$(SIM_CORNER).md
+	$(PYTHON) -m vintor.budget --config $(CONFIG) --corner $(SIM_CORNER) \
+	  --out build/budget_$(SIM_CORNER).md
 
 ## mc-long: the model's long yield run (10,000 samples at tt, ss_cold and ff_hot), recorded in
 ##          runs/mc-long/ pass or fail; not part of CI

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from vintor.errors import SimError
-from vintor.model import (BlockData, FORMAT, NOMINAL, Perturbation, VintorModel, budget,
-                          load_block_data, noise_split, vout_error_mv, vt)
+from vintor.model import (BlockData, FORMAT, NOISE_BAND, NOMINAL, Perturbation, VintorModel,
+                          budget, load_block_data, noise_split, vout_error_mv, vt)
 
 from pathlib import Path
 
@@ -30,9 +30,12 @@ def i_s(temp):
     return 7e-6 / math.exp(0.70 / vt0) * (t / t0) ** XTI * math.exp(EG / vt0 * (1 - t0 / t))
 
 
-def ideal_blocks(vin=0.0, gain=1e12, vtarget=VNOM, ron=1e-6, code=16, r_unit=2000.0):
+def ideal_blocks(vin=0.0, gain=1e12, vtarget=VNOM, ron=1e-6, code=16, r_unit=2000.0,
+                 fu=1e6, poles=()):
     """Block data of an ideal core: exponential diodes (VEB = VT ln(I / (n Is(T)))), resistors of
-    exact unit counts with no TC, an amplifier with input error vin and gain gain."""
+    exact unit counts with no TC, an amplifier with input error vin and gain gain, whose
+    open-loop gain is one pole at gain-bandwidth fu (times 1 / (1 + j f / p) for each p in
+    poles)."""
     temps = list(range(-40, 126, 5)) + [27]
     temps.sort()
     current = np.arange(1e-6, 16.0001e-6, 0.25e-6)
@@ -41,6 +44,9 @@ def ideal_blocks(vin=0.0, gain=1e12, vtarget=VNOM, ron=1e-6, code=16, r_unit=200
     freq = np.logspace(0, 6, 61)
     nt = len(temps)
     seg_units = [0.5, 1, 2, 4, 8]
+    a_ol = 1.0 / (1.0 / gain + 1j * freq / fu)
+    for p in poles:
+        a_ol = a_ol / (1 + 1j * freq / p)
     return {
         "format": FORMAT, "corner": "ideal", "process": "tt", "vdd": 1.8, "temps": temps,
         "code": code,
@@ -54,7 +60,9 @@ def ideal_blocks(vin=0.0, gain=1e12, vtarget=VNOM, ron=1e-6, code=16, r_unit=200
                 "gain": [gain] * nt,
                 "supply": {"temp": 27.0, "vdd": [1.62, 1.8, 1.98], "vin": [vin] * 3},
                 "noise": {"temp": 27.0, "freq": freq.tolist(),
-                          "density": (1e-8 * np.sqrt(1 + 100 / freq)).tolist()}},
+                          "density": (1e-8 * np.sqrt(1 + 100 / freq)).tolist()},
+                "open_loop": {"temp": 27.0, "freq": freq.tolist(), "re": a_ol.real.tolist(),
+                              "im": a_ol.imag.tolist()}},
         # Ron the same at two source levels far apart: the ideal core's Vout may wander
         "sw": {"levels": [0.6, 1.8], "ron": [[[ron] * 5, [ron] * 5]] * nt},
     }
@@ -248,3 +256,63 @@ def test_perturbation_broadcasts_over_samples():
     # by Vin/R3, and VEB1 with it by VT/I2 times that
     assert (sol.vout[0] - sol.vout[1]) * 1e3 == pytest.approx(
         6.775 + 1 / math.log(8 * 67.75 / 34), rel=0.01)
+
+
+# ---- the loop's bandwidth in the noise (architecture, Low noise) -------------------------------
+
+def white_amp_blocks(density=10e-9, **kw):
+    """Ideal blocks whose only noise is a white amplifier input of `density`: diodes silent."""
+    blocks = ideal_blocks(gain=1e5, **kw)
+    f = np.asarray(blocks["amp"]["noise"]["freq"])
+    blocks["amp"]["noise"]["density"] = [density] * f.size
+    blocks["pnp"]["noise"]["density1"] = [[1e-15] * f.size] * 4
+    blocks["pnp"]["noise"]["density2"] = [[1e-15] * f.size] * 4
+    return blocks
+
+
+def test_white_amplifier_noise_through_a_one_pole_loop_gives_the_closed_form():
+    """A white input en through a one-pole loop: vout^2 = (G en)^2 fl (atan(f2/fl) -
+    atan(f1/fl)), fl = beta fu, G = 1/beta (A0 beta >> 1)."""
+    en, fu = 10e-9, 1e6
+    model = VintorModel(BlockData.from_dict(white_amp_blocks(en, fu=fu)))
+    split = noise_split(model)
+    g = split["gain_amp"]
+    fl = fu / g
+    f1, f2 = NOISE_BAND
+    expected = g * en * math.sqrt(fl * (math.atan(f2 / fl) - math.atan(f1 / fl))) * 1e6
+    assert split["f_loop"] == pytest.approx(fl, rel=0.01)
+    assert split["uvrms"]["amplifier white"] == pytest.approx(expected, rel=0.03)
+
+
+def test_the_bandwidth_lever_narrows_the_loop_and_the_white_noise():
+    """Cc x 8 takes the loop's bandwidth down 8 times; white noise whose band the loop cuts
+    falls as the square root of the bandwidth it keeps."""
+    en, fu = 10e-9, 4e6
+    model = VintorModel(BlockData.from_dict(white_amp_blocks(en, fu=fu)))
+    one, eight = noise_split(model), noise_split(model, cc_scale=8)
+    assert eight["f_loop"] == pytest.approx(one["f_loop"] / 8, rel=1e-6)
+    f1, f2 = NOISE_BAND
+    band = lambda fl: fl * (math.atan(f2 / fl) - math.atan(f1 / fl))  # noqa: E731
+    assert (eight["uvrms"]["amplifier white"] / one["uvrms"]["amplifier white"]
+            == pytest.approx(math.sqrt(band(one["f_loop"] / 8) / band(one["f_loop"])), rel=0.03))
+
+
+def test_an_amplifier_with_a_second_pole_in_the_band_is_refused():
+    """The lever reads fu off the one-pole slope; two poles inside the band leave none."""
+    model = VintorModel(BlockData.from_dict(ideal_blocks(gain=1e5, fu=1e6, poles=(300.0,))))
+    with pytest.raises(SimError, match="one-pole"):
+        noise_split(model)
+
+
+def test_missing_open_loop_gain_fails():
+    blocks = ideal_blocks()
+    del blocks["amp"]["open_loop"]
+    with pytest.raises(SimError, match="open_loop"):
+        BlockData.from_dict(blocks)
+
+
+def test_open_loop_gain_on_another_grid_fails():
+    blocks = ideal_blocks()
+    blocks["amp"]["open_loop"]["freq"] = [2 * f for f in blocks["amp"]["open_loop"]["freq"]]
+    with pytest.raises(SimError, match="different frequencies"):
+        BlockData.from_dict(blocks)

@@ -12,8 +12,9 @@ model bench (benches/model.py) through SIGNOFF_HEADER and SIGNOFF_NETLIST.
   10 pF + 100 kohm), its inputs broken off nodes a and b and driven at v(a) +- vd/2 (so at VEB1 of
   the loaded leg); a servo sets vd so that vout sits at the nominal Vout. Vin(T) = vd is the
   amplifier's systematic input error at the working point (design review, D2), not Vout/A. Also
-  its DC gain (vout moved 5 mV), Vin at 1.62, 1.8 and 1.98 V at 27 C, and its input noise density
-  at the corner's temperature.
+  its DC gain (an AC run at 1 mHz at each temperature), Vin at 1.62, 1.8 and 1.98 V at 27 C, and, at the corner's
+  temperature, its input noise density and its open-loop gain A(f) over the same frequencies
+  (the loop's bandwidth, which filters the noise band).
 - sw: the trim-switch block alone, every switch on, its wells at the nominal Vout; Ron of each
   switch with 1 mV across it, its source at four levels from 0.2 V under the nominal Vout to
   0.1 V over it, to interpolate.
@@ -51,10 +52,14 @@ RES_VEB = 0.65
 RES_DVEB = 0.073
 RES_SEG_DROP = (0.0036, 0.0073, 0.0146, 0.0292, 0.0584)  # seg0 .. seg4
 
-# the amplifier's servo: vd = SERVO_GAIN * (target - vout); vout then sits within a microvolt
-# of its target, and the output actually reached is kept with Vin
-SERVO_GAIN = 100.0
-GAIN_STEP = 0.005  # V, the output step that gives the DC gain
+# the amplifier's servo: vd = SERVO_GAIN * (target - vout); vout then sits within a few
+# microvolts of its target (vd / SERVO_GAIN, vd some 10 to 30 uV), and the output actually
+# reached is kept with Vin. At 100 the servo's loop (100 times the amplifier's gain) left
+# ngspice's Newton, gmin and source stepping without an operating point at 85 C at tt once the
+# pair went to W = 75 um (in ngspice's hsa mode, which the model bench runs in); at 10 the
+# sweep solves at every temperature
+SERVO_GAIN = 10.0
+GAIN_FREQ = 1e-3   # Hz, the AC run that gives the DC gain at each temperature
 NOISE_F = (1.0, 1e6)  # Hz, the amplifier's input-noise sweep, 10 points a decade
 
 # the switch bench: 1 mV across the switch, its source at four levels about the nominal Vout,
@@ -222,10 +227,12 @@ class BlockBenches:
         body = flat_core_body(self.env, code, f"{FLAT_NODESET} v(vd)=0",
                               core=amp_core_lines(self.env)) + [
             f".param vtarget={self.vnom!r}",
-            "* the inputs at the loaded leg's VEB1 +- vd/2; vnz is the noise input",
-            "bina ina0 0 v = v(a) + v(vd)/2",
-            "vnz  ina ina0 dc 0 ac 1",
-            "binb inb 0 v = v(a) - v(vd)/2",
+            "* the inputs at the loaded leg's VEB1 +- vd/2; vnz is the noise and AC input, split",
+            "* +-1/2 so that it drives them differentially (at one input alone its common-mode",
+            "* half, through the amplifier's common-mode gain, halved the measured A(f) at 1 kHz)",
+            "vnz  nz 0 dc 0 ac 1",
+            "bina ina 0 v = v(a) + v(vd)/2 + v(nz)/2",
+            "binb inb 0 v = v(a) - v(vd)/2 - v(nz)/2",
             f"bvd  vd 0 v = {SERVO_GAIN!r}*(vtarget - v(vout))",
         ]
         self._source("model_amp", _deck(self.env, "model block bench: amp", body))
@@ -248,14 +255,23 @@ class BlockBenches:
                           loop=False)
             return s.value("v(ina)") - s.value("v(inb)"), vout
 
+        def dc_gain():
+            """The gain at the operating point just solved: an AC run at 1 mHz, the output over
+            the differential input. (The slope of two servo points 5 mV apart read the gain
+            from a Vin change of 0.2 uV, under the servo's own tolerance: at sf, 1.62 V it gave
+            40,000, 7,400 and -59,000 between -40 and -25 C.)"""
+            s.analysis(f"ac lin 1 {GAIN_FREQ!r} {GAIN_FREQ!r}")
+            s.command("let amp_a0 = real(v(vout)/(v(ina) - v(inb)))")
+            value = s.value("amp_a0")
+            if not value > 0:
+                raise SimError(f"amp bench: gain {value!r} at the working point")
+            return value
+
         vin, gain, vout_seen = [], [], []
         for temp in self.temps:
             v0, o0 = vin_at(self.env.vdd, temp, self.vnom)
-            v1, o1 = vin_at(self.env.vdd, temp, self.vnom + GAIN_STEP)
-            if v1 == v0:
-                raise SimError(f"amp bench at {temp} C: no change of Vin with the output")
             vin.append(v0)
-            gain.append((o1 - o0) / (v1 - v0))
+            gain.append(dc_gain())
             vout_seen.append(o0)
         supply = [vin_at(vdd, TRIM_TEMP, self.vnom)[0] for vdd in SUPPLIES]
         # input noise at the corner's own temperature and supply
@@ -263,6 +279,17 @@ class BlockBenches:
         s.noise(f"noise v(vout) vnz dec 10 {NOISE_F[0]!r} {NOISE_F[1]!r}")
         freq = s.vector("frequency")
         density = s.vector("inoise_spectrum")
+        # its open-loop gain A(f) in the same load and operating point, on the same grid: the
+        # output over the differential input (vnz and the servo's vd, both differential, so
+        # their ratio is the amplifier's own gain)
+        s.analysis(f"ac dec 10 {NOISE_F[0]!r} {NOISE_F[1]!r}")
+        s.command("let amp_ol = v(vout)/(v(ina) - v(inb))")
+        s.command("let amp_ol_f = real(frequency)")
+        s.command("let amp_ol_re = real(amp_ol)")
+        s.command("let amp_ol_im = imag(amp_ol)")
+        ol_freq = s.vector("amp_ol_f")
+        if ol_freq.shape != freq.shape or np.max(np.abs(ol_freq / freq - 1)) > 1e-9:
+            raise SimError("amp bench: the AC and noise runs have different frequency grids")
         return {
             "vout_target": self.vnom,
             "vout": vout_seen,
@@ -271,6 +298,9 @@ class BlockBenches:
             "supply": {"temp": TRIM_TEMP, "vdd": list(SUPPLIES), "vin": supply},
             "noise": {"temp": self.env.temp, "freq": freq.tolist(),
                       "density": density.tolist()},
+            "open_loop": {"temp": self.env.temp, "freq": ol_freq.tolist(),
+                          "re": s.vector("amp_ol_re").tolist(),
+                          "im": s.vector("amp_ol_im").tolist()},
         }
 
     # trim switches -------------------------------------------------------------------------

@@ -7,9 +7,13 @@ then prints from the model (vintor/model.py):
 - each error term in mV at 27 C and its slope in ppm/C over -40 to 125 C, and the model's box
   TC beside the circuit's;
 - the output noise from 10 Hz to 100 kHz split as pnp flicker and shot, resistor thermal,
-  amplifier white and flicker, beside the noise deck's .noise total.
+  amplifier white and flicker, beside the noise deck's .noise total;
+- the bandwidth lever: the same split with the Miller capacitor at k times the circuit's own
+  (architecture, Low noise), so that the split shows a lever before the circuit takes it.
 
-`--blocks FILE --noise-log FILE --offset-dir DIR` read earlier runs instead of running them.
+`--config FILE` names the configuration whose corner it is (default signoff/vintor.toml; a
+crossing corner is in a configuration of its own). `--blocks FILE --noise-log FILE
+--offset-dir DIR` read earlier runs instead of running them.
 """
 
 import argparse
@@ -27,6 +31,8 @@ from .nominal import read_vnom
 from .parse import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
+# the bandwidth lever's steps: the Miller capacitor as a multiple of the circuit's own
+CC_LEVER = (0.5, 1, 2, 4, 8)
 
 
 def noise_total(path):
@@ -62,7 +68,8 @@ def report(model, vnom, circuit_vout, noise_uvrms, offset_sigma, corner):
                  " 27 C)")
     n = noise_split(model)
     lines += ["", f"Output noise, 10 Hz to 100 kHz, at {n['temp']:g} C (model: each source "
-              f"through the core's low-frequency equations)", ""]
+              f"through the core's low-frequency equations and the loop's closed-loop "
+              f"response)", ""]
     for name, value in n["uvrms"].items():
         if name != "total":
             lines.append(f"{name:40s} {value:8.1f} uVrms")
@@ -71,13 +78,28 @@ def report(model, vnom, circuit_vout, noise_uvrms, offset_sigma, corner):
         lines.append(f"{'.noise total, noise deck, same corner':40s} {noise_uvrms:8.1f} uVrms")
     lines.append(f"(legs I1 {n['i1'] * 1e6:.3f} uA, I2 {n['i2'] * 1e6:.3f} uA; amplifier input "
                  f"noise white {n['amp_white'] * 1e9:.1f} nV/rtHz, flicker corner "
-                 f"{n['amp_corner']:.0f} Hz, its gain to vout {n['gain_amp']:.2f})")
+                 f"{n['amp_corner']:.0f} Hz, its gain to vout {n['gain_amp']:.2f}; its open-loop "
+                 f"gain {20 * np.log10(n['a0']):.1f} dB, gain-bandwidth {n['fu'] / 1e3:.0f} kHz; "
+                 f"the loop's bandwidth beta fu {n['f_loop'] / 1e3:.1f} kHz)")
+    lines += ["", "The bandwidth lever (model): the Miller capacitor k times the circuit's own, "
+              "all else kept; the loop's bandwidth falls as 1/k and filters the band", ""]
+    names = [k for k in n["uvrms"] if k != "total"]
+    lines.append(f"{'Cc x k':8s} {'loop, kHz':>10s} " + " ".join(f"{k:>18s}" for k in names)
+                 + f" {'total':>8s}")
+    for k in CC_LEVER:
+        lv = noise_split(model, cc_scale=k)
+        lines.append(f"{k:<8g} {lv['f_loop'] / 1e3:10.1f} "
+                     + " ".join(f"{lv['uvrms'][name]:18.1f}" for name in names)
+                     + f" {lv['uvrms']['total']:8.1f}")
     return "\n".join(lines), result, n
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m vintor.budget")
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--config", default="signoff/vintor.toml",
+                    help="the configuration whose corner it is (its model, noise and amp_vin "
+                         "benches)")
     ap.add_argument("--blocks")
     ap.add_argument("--circuit")
     ap.add_argument("--noise-log")
@@ -85,6 +107,8 @@ def main(argv=None):
     ap.add_argument("--out", help="also write the budget to this Markdown file")
     args = ap.parse_args(argv)
     corner = args.corner
+    config = args.config
+    name = Path(config).stem
     vnom = read_vnom()
     sources = []
 
@@ -93,9 +117,9 @@ def main(argv=None):
         return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
     if args.blocks is None:
-        cmd = f"signoff sim signoff/vintor.toml model --corner {corner}"
+        cmd = f"signoff sim {config} model --corner {corner}"
         run(cmd)
-        folder = ROOT / f"build/signoff/vintor.sim.model/spec/model/{corner}"
+        folder = ROOT / f"build/signoff/{name}.sim.model/spec/model/{corner}"
         args.blocks = folder / "blocks.json"
         args.circuit = folder / "circuit.json"
         sources.append(f"block data and the circuit's Vout(T): `{cmd}`")
@@ -103,16 +127,16 @@ def main(argv=None):
         sources.append(f"block data: {rel(args.blocks)}"
                        + (f", the circuit's Vout(T): {rel(args.circuit)}" if args.circuit else ""))
     if args.noise_log is None:
-        cmd = f"signoff sim signoff/vintor.toml noise --corner {corner}"
+        cmd = f"signoff sim {config} noise --corner {corner}"
         run(cmd)
-        args.noise_log = ROOT / f"build/signoff/vintor.sim.noise/spec/noise/{corner}/post.log"
+        args.noise_log = ROOT / f"build/signoff/{name}.sim.noise/spec/noise/{corner}/post.log"
         sources.append(f".noise total: `{cmd}`")
     else:
         sources.append(f".noise total: {rel(args.noise_log)}")
     if args.offset_dir is None:
-        cmd = f"signoff sim signoff/vintor.toml amp_vin --corner {corner} --samples {MC_RUNS}"
+        cmd = f"signoff sim {config} amp_vin --corner {corner} --samples {MC_RUNS}"
         run(cmd)
-        args.offset_dir = ROOT / "build/signoff/vintor.sim.amp_vin/spec/amp_vin"
+        args.offset_dir = ROOT / f"build/signoff/{name}.sim.amp_vin/spec/amp_vin"
         sources.append(f"amplifier offset sigma: `{cmd}`")
     else:
         sources.append(f"amplifier offset sigma: the {MC_RUNS} samples under "

@@ -13,9 +13,12 @@ trimmed-TC spread beside the 30 samples of the tc bench at tt) is written pass o
 
 The sigmas come from `signoff sim` of the mismatch rows at each corner (30 samples each):
 pnp_match (dVEB of Q2 against Q1: Is mismatch), res_match (R2/R3 and R2/R1: the unit's sigma),
-amp_vin (the whole amplifier's input error in the closed loop: its offset); the block data from
-the model bench at the corner. `--sigmas FILE` and `--blocks CORNER=FILE` take them from files
-instead (tests).
+amp_vin (the whole amplifier's input error in the closed loop) at -40, 27 and 125 C, the same
+30 samples at each temperature: its offset at 27 C, its drift (the change from -40 to 125 C
+over 165 C) and their correlation, so that each model sample's offset moves with temperature as
+the circuit's does (design review of the drawn core and the whole circuit, E7); the block data
+from the model bench at the corner. `--sigmas FILE` and `--blocks CORNER=FILE` take them from
+files instead (tests).
 """
 
 import argparse
@@ -43,6 +46,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 10000
 SEED = 20261225
 MC_RUNS = 30          # mismatch samples of each sigma run
+OFFSET_TEMPS = (-40.0, 27.0, 125.0)   # the amplifier's offset samples, each at these three
+SIGMA_KEYS = ("dveb_v", "r_unit", "vos_v", "drift_v_per_c")
 VOUT_WINDOW = 6e-3    # V, the specification's trimmed-Vout limit
 TC_MAX = 60.0         # ppm/C, the specification's box TC on mismatch samples
 YIELD_MIN = 0.999
@@ -60,11 +65,12 @@ R2R1_VAR = R2_REL_VAR + 1 / R1_UNITS
 
 # ---- the sigmas ----------------------------------------------------------------------------------
 
-def sample_values(folder, corner, name, count=MC_RUNS):
-    """The figure `name` of each mismatch sample folder CORNER_sample_N under folder."""
+def sample_values(folder, corner, name, count=MC_RUNS, at=""):
+    """The figure `name` of each mismatch sample folder CORNER[_AT]_sample_N under folder (at:
+    the run's `--at` part of the folder name, such as 'temp_-40.0')."""
     values = []
     for n in range(1, count + 1):
-        run = Path(folder) / f"{corner}_sample_{n}"
+        run = Path(folder) / (f"{corner}_{at}_sample_{n}" if at else f"{corner}_sample_{n}")
         found = None
         for log in ("run.log", "post.log", "command.log"):
             path = run / log
@@ -81,11 +87,22 @@ def sample_values(folder, corner, name, count=MC_RUNS):
 
 
 def run(cmd):
-    """Run one signoff command from the project root; a non-zero exit raises."""
+    """Run one `signoff sim` command from the project root and print what it printed. A
+    non-zero exit raises, unless every row it judged was measured and the only failures are
+    rows missed against their bars: the figures are there, and a missed row is a finding of
+    the run that reads them, not a failed simulation."""
     print("+ " + cmd, flush=True)
-    result = subprocess.run(cmd, shell=True, cwd=ROOT)
+    result = subprocess.run(cmd, shell=True, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="", flush=True)
+    print(result.stderr, end="", file=sys.stderr, flush=True)
     if result.returncode != 0:
-        raise SimError(f"'{cmd}' exited with {result.returncode}")
+        rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+        missed = [line for line in rows if ", missed" in line.split(":")[0]]
+        judged = [line for line in rows if ", met" in line.split(":")[0]] + missed
+        if not (missed and len(judged) == len(rows)):
+            raise SimError(f"'{cmd}' exited with {result.returncode}")
+        print(f"(a row missed its bar: {len(missed)} of {len(rows)}; its figures are read)",
+              flush=True)
 
 
 def run_tool(main, name, fail_code):
@@ -105,23 +122,35 @@ def measure_sigmas(corner):
         "res": ("signoff/vintor_res.toml", "res_match", "vintor_res"),
         "amp": ("signoff/vintor.toml", "amp_vin", "vintor"),
     }
-    folders = {}
+    temps = ",".join(f"{t:g}" for t in OFFSET_TEMPS)
+    extra = {"amp": f" --at temp={temps}"}
+    folders, source = {}, {}
     for key, (config, bench, name) in runs.items():
-        run(f"signoff sim {config} {bench} --corner {corner} --samples {MC_RUNS}")
+        cmd = f"signoff sim {config} {bench} --corner {corner} --samples {MC_RUNS}"
+        run(cmd + extra.get(key, ""))
+        source[key] = cmd + extra.get(key, "")
         folders[key] = ROOT / f"build/signoff/{name}.sim.{bench}/spec/{bench}"
     dveb = sample_values(folders["pnp"], corner, "dveb_mv") * 1e-3
     r2r3 = sample_values(folders["res"], corner, "r2_r3")
     r2r1 = sample_values(folders["res"], corner, "r2_r1")
-    vin = sample_values(folders["amp"], corner, "vin_mv") * 1e-3
+    vin = {t: sample_values(folders["amp"], corner, "vin_mv", at=f"temp_{t!r}") * 1e-3
+           for t in OFFSET_TEMPS}
     unit = 0.5 * (np.std(r2r3, ddof=1) / np.mean(r2r3) / math.sqrt(R2R3_VAR)
                   + np.std(r2r1, ddof=1) / np.mean(r2r1) / math.sqrt(R2R1_VAR))
-    return {
-        "dveb_v": float(np.std(dveb, ddof=1)),
-        "r_unit": float(unit),
-        "vos_v": float(np.std(vin, ddof=1)),
-        "source": {k: f"signoff sim {c} {b} --corner {corner} --samples {MC_RUNS}"
-                   for k, (c, b, _) in runs.items()},
-    }
+    return {"dveb_v": float(np.std(dveb, ddof=1)), "r_unit": float(unit),
+            **offset_sigmas(vin[-40.0], vin[27.0], vin[125.0]), "source": source}
+
+
+def offset_sigmas(cold, ref, hot):
+    """The amplifier's offset at 27 C and its drift ((hot - cold) / 165 C) from the same
+    samples at the three temperatures: their sigmas and correlation."""
+    drift = (np.asarray(hot) - np.asarray(cold)) / (OFFSET_TEMPS[-1] - OFFSET_TEMPS[0])
+    ref = np.asarray(ref)
+    corr = 0.0
+    if np.std(drift) > 0 and np.std(ref) > 0:
+        corr = float(np.corrcoef(ref, drift)[0, 1])
+    return {"vos_v": float(np.std(ref, ddof=1)), "drift_v_per_c": float(np.std(drift, ddof=1)),
+            "vos_drift_corr": corr}
 
 
 def block_data_run(corner):
@@ -156,15 +185,20 @@ def draw(sigmas, n, rng):
            + 0.25 * _parallel(units(4))) / R2A_UNITS
     seg = np.stack([_series(units(k)) if k else _parallel(units(p)) for k, p in SEG_PARTS],
                    axis=-1)
+    # the offset at 27 C and its drift, drawn together with their correlation
+    rho = sigmas["vos_drift_corr"]
+    z1, z2 = rng.normal(size=(2, n))
+    vos = sigmas["vos_v"] * z1
+    drift = sigmas["drift_v_per_c"] * (rho * z1 + math.sqrt(max(0.0, 1 - rho * rho)) * z2)
     return Perturbation(dveb1=rng.normal(0.0, sigmas["dveb_v"], size=n), r1=r1, r3=r3,
-                        r2a=r2a, seg=seg, vos=rng.normal(0.0, sigmas["vos_v"], size=n))
+                        r2a=r2a, seg=seg, vos=vos, vos_drift=drift)
 
 
 def subset(pert, idx):
     pick = lambda x: np.asarray(x)[idx] if np.ndim(x) else x  # noqa: E731
     return Perturbation(dveb1=pick(pert.dveb1), dveb2=pick(pert.dveb2), r1=pick(pert.r1),
                         r3=pick(pert.r3), r2a=pick(pert.r2a), seg=pick(pert.seg),
-                        vos=pick(pert.vos))
+                        vos=pick(pert.vos), vos_drift=pick(pert.vos_drift))
 
 
 def run_corner(model, sigmas, vnom, n, seed):
@@ -193,7 +227,8 @@ def run_corner(model, sigmas, vnom, n, seed):
         return {"sample": int(k), "code": int(codes[k]),
                 "vout_err_mv": [float(e * 1e3) for e in err[:, k]],
                 "tc_ppm": float(tc[k]), "dveb_mv": float(pert.dveb1[k] * 1e3),
-                "vos_mv": float(pert.vos[k] * 1e3), "r1": float(pert.r1[k]),
+                "vos_mv": float(pert.vos[k] * 1e3),
+                "drift_uv_per_c": float(pert.vos_drift[k] * 1e6), "r1": float(pert.r1[k]),
                 "r3": float(pert.r3[k]), "r2a": float(pert.r2a[k])}
 
     return {
@@ -225,17 +260,19 @@ def write_record(folder, record):
         f"Verdict: **{'PASS' if record['pass'] else 'FAIL'}** (each yield at least "
         f"{YIELD_MIN * 100:.1f}%)",
         "",
-        "| corner | samples | sigma dVEB, mV | sigma unit R, % | sigma Vos, mV | yield Vout "
-        "+-6 mV at 1.62/1.8/1.98 V | yield TC <= 60 ppm/C | TC mean / sigma / max, ppm/C | "
-        "worst Vout error, mV | codes |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | samples | sigma dVEB, mV | sigma unit R, % | sigma Vos at 27 C, mV | sigma "
+        "Vos drift, uV/C (corr. with Vos) | yield Vout +-6 mV at 1.62/1.8/1.98 V | yield TC <= "
+        "60 ppm/C | TC mean / sigma / max, ppm/C | worst Vout error, mV | codes |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, c in record["corners"].items():
         s = record["sigmas"][corner]
         w = c["worst_vout"]
         lines.append(
             f"| {corner} | {c['samples']} | {s['dveb_v'] * 1e3:.4f} | {s['r_unit'] * 100:.3f} | "
-            f"{s['vos_v'] * 1e3:.3f} | {c['yield_vout'] * 100:.2f}% ({c['fails_vout']} fail) | "
+            f"{s['vos_v'] * 1e3:.3f} | {s['drift_v_per_c'] * 1e6:.3f} "
+            f"({s['vos_drift_corr']:+.2f}) | {c['yield_vout'] * 100:.2f}% "
+            f"({c['fails_vout']} fail) | "
             f"{c['yield_tc'] * 100:.2f}% ({c['fails_tc']} fail) | {c['tc_mean']:.1f} / "
             f"{c['tc_sigma']:.1f} / {c['tc_max']:.1f} | "
             f"{max(abs(e) for e in w['vout_err_mv']):.2f} (code {w['code']}) | "
@@ -260,7 +297,8 @@ def write_record(folder, record):
                 f"- {corner}, {key.replace('_', ' ')}: sample {w['sample']}, code {w['code']}, "
                 f"Vout error {', '.join(f'{e:+.2f}' for e in w['vout_err_mv'])} mV, TC "
                 f"{w['tc_ppm']:.1f} ppm/C; dVEB {w['dveb_mv']:+.3f} mV, Vos {w['vos_mv']:+.3f} "
-                f"mV, R1 x{w['r1']:.4f}, R3 x{w['r3']:.4f}, R2a x{w['r2a']:.4f}")
+                f"mV drifting {w['drift_uv_per_c']:+.3f} uV/C, R1 x{w['r1']:.4f}, R3 "
+                f"x{w['r3']:.4f}, R2a x{w['r2a']:.4f}")
     lines += ["", "Sources of the sigmas and block data:", ""]
     for corner in record["corners"]:
         for what, src in record["sources"][corner].items():
@@ -275,7 +313,8 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--seed", type=int, default=SEED)
     ap.add_argument("--record", default=str(ROOT / "runs" / "mc-long"))
-    ap.add_argument("--sigmas", help="JSON file {corner: {dveb_v, r_unit, vos_v}}")
+    ap.add_argument("--sigmas", help="JSON file {corner: {dveb_v, r_unit, vos_v, "
+                                     "drift_v_per_c, vos_drift_corr}}")
     ap.add_argument("--blocks", action="append", default=[],
                     help="CORNER=FILE: block data from a file, not from the model bench")
     args = ap.parse_args(argv)
@@ -304,9 +343,13 @@ def main(argv=None):
             if corner not in given_sigmas:
                 raise SimError(f"sigmas {args.sigmas}: no corner {corner}")
             sig = given_sigmas[corner]
-            for key in ("dveb_v", "r_unit", "vos_v"):
+            for key in SIGMA_KEYS:
                 if not isinstance(sig.get(key), (int, float)) or not sig[key] >= 0:
                     raise SimError(f"sigmas {args.sigmas}: {corner}.{key} missing or negative")
+            rho = sig.get("vos_drift_corr")
+            if not isinstance(rho, (int, float)) or not -1 <= rho <= 1:
+                raise SimError(f"sigmas {args.sigmas}: {corner}.vos_drift_corr missing or "
+                               "outside -1..1")
             source = {"sigmas": args.sigmas}
         else:
             sig = measure_sigmas(corner)
@@ -322,7 +365,7 @@ def main(argv=None):
             raise SimError(f"block data {blocks} is of corner {model.data.corner}, not {corner}")
         result = run_corner(model, sig, vnom, args.samples, args.seed + k)
         record["corners"][corner] = result
-        record["sigmas"][corner] = {k2: sig[k2] for k2 in ("dveb_v", "r_unit", "vos_v")}
+        record["sigmas"][corner] = {k2: sig[k2] for k2 in SIGMA_KEYS + ("vos_drift_corr",)}
         record["sources"][corner] = source
         print(f"mc-long {corner}: yield Vout {result['yield_vout'] * 100:.2f}%, TC "
               f"{result['yield_tc'] * 100:.2f}%, TC max {result['tc_max']:.1f} ppm/C", flush=True)

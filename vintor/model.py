@@ -41,7 +41,8 @@ VEB_FIT_DEGREE = 3       # VEB against ln(I) at each temperature
 VEB_FIT_RESIDUAL = 20e-6  # V: a worse fit is an error
 SW_EXTRAPOLATE = 0.05    # V: Ron is interpolated in its source level, extrapolated this far
 NOISE_BAND = (10.0, 100e3)  # Hz, the specification's noise band (the noise bench's)
-FORMAT = "vintor-block-data 1"
+OL_SLOPE_SPREAD = 0.1    # f |A(f)| on the amplifier's one-pole slope, about its median
+FORMAT = "vintor-block-data 2"
 
 
 def vt(temp_c):
@@ -102,6 +103,7 @@ class BlockData:
     amp_noise_temp: float
     amp_noise_f: np.ndarray
     amp_noise: np.ndarray    # V/sqrt(Hz), input referred
+    amp_ol: np.ndarray       # V/V, complex, the open-loop gain A(f) on amp_noise_f
     pnp_noise_temp: float
     pnp_noise_i: np.ndarray
     pnp_noise_f: np.ndarray
@@ -173,6 +175,12 @@ class BlockData:
         if an_f.ndim != 1 or an_f.size < 4:
             raise SimError("block data: amp.noise.freq is missing")
         an_d = _positive(_array(an, "density", (an_f.size,), "amp.noise"), "amp.noise.density")
+        ol = _section(amp, "open_loop")
+        ol_f = _positive(_array(ol, "freq", (an_f.size,), "amp.open_loop"), "amp.open_loop.freq")
+        if np.max(np.abs(ol_f / an_f - 1)) > 1e-6:
+            raise SimError("block data: amp.open_loop and amp.noise have different frequencies")
+        amp_ol = (_array(ol, "re", (an_f.size,), "amp.open_loop")
+                  + 1j * _array(ol, "im", (an_f.size,), "amp.open_loop"))
 
         if "sw" not in data:
             raise SimError("block data: the switch term (section 'sw') is missing")
@@ -188,12 +196,14 @@ class BlockData:
                 raise SimError(f"block data: {where}.temp is missing")
             return float(value)
 
+        if not np.isclose(temp_of(ol, "amp.open_loop"), temp_of(an, "amp.noise")):
+            raise SimError("block data: amp.open_loop and amp.noise are at different temperatures")
         return cls(corner=corner, vdd=float(vdd), temps=temps, code=code, pnp_i=pnp_i,
                    veb1=veb1, veb2=veb2, r1=r1, r3=r3, r2a=r2a, seg=seg, vin=vin,
                    vout_amp=vout_amp, gain=gain,
                    vtarget=float(vtarget), supply_vdd=sup_vdd, supply_vin=sup_vin,
                    sw_levels=levels, ron=ron, amp_noise_temp=temp_of(an, "amp.noise"),
-                   amp_noise_f=an_f, amp_noise=an_d,
+                   amp_noise_f=an_f, amp_noise=an_d, amp_ol=amp_ol,
                    pnp_noise_temp=temp_of(pn, "pnp.noise"), pnp_noise_i=pn_i,
                    pnp_noise_f=pn_f, pnp_noise1=pn1, pnp_noise2=pn2)
 
@@ -256,7 +266,8 @@ class Perturbation:
     r3: object = 1.0
     r2a: object = 1.0
     seg: object = 1.0        # scalar or array [..., bit]
-    vos: object = 0.0        # V added to the amplifier's Vin (its offset)
+    vos: object = 0.0        # V added to the amplifier's Vin at 27 C (its offset)
+    vos_drift: object = 0.0  # V/C: the offset's drift, Vos(T) = vos + vos_drift (T - 27 C)
 
 
 NOMINAL = Perturbation()
@@ -347,7 +358,8 @@ class VintorModel:
         r3 = d.r3[j] * np.asarray(pert.r3, dtype=float)
         seg = np.asarray(pert.seg, dtype=float)
         shape = np.broadcast(r1, r3, *(np.asarray(x, dtype=float) for x in
-                                       (pert.r2a, pert.vos, pert.dveb1, pert.dveb2)),
+                                       (pert.r2a, pert.vos, pert.vos_drift, pert.dveb1,
+                                        pert.dveb2)),
                              seg[..., 0] if seg.ndim else seg).shape
         vt_j = float(vt(temp))
         # start: the ideal core with R2 at its segments, Vin and Ron at the nominal output
@@ -355,7 +367,7 @@ class VintorModel:
         i2 = np.full(shape, vt_j * math.log(AREA_RATIO * 2.0) / d.r3[j])
         for _ in range(iterations):
             r2 = self.r2(j, code, vout, i2, pert, switches)
-            vin = self.vin(j, vout, vdd) + pert.vos
+            vin = self.vin(j, vout, vdd) + pert.vos + pert.vos_drift * (temp - T_REF)
             # Newton on I2: g = VEB1(I2 R2/R1) - VEB2(I2) - I2 R3 - Vin
             for _ in range(6):
                 i1 = i2 * r2 / r1
@@ -494,12 +506,44 @@ def amp_noise_fit(freq, density, f_max=10e3):
     return math.sqrt(sw), sf / sw
 
 
-def noise_split(model, code=None):
+def gain_bandwidth(freq, a_ol, f_max=NOISE_BAND[1]):
+    """The amplifier's gain-bandwidth fu (Hz): f |A(f)| on its one-pole slope, where the
+    Miller capacitor sets A = fu / (j f), fu = gm1 / (2 pi Cc). Read as the median over the
+    measured points with 10 <= |A| <= A0/10 up to f_max; fewer than three such points, or a
+    spread of more than OL_SLOPE_SPREAD about the median, is an error (no one-pole slope)."""
+    f = np.asarray(freq, dtype=float)
+    mag = np.abs(np.asarray(a_ol, dtype=complex))
+    sel = (mag >= 10) & (mag <= mag[0] / 10) & (f <= f_max)
+    if np.count_nonzero(sel) < 3:
+        raise SimError("open-loop gain: fewer than three points on its one-pole slope in the "
+                       "noise band")
+    gbw = f[sel] * mag[sel]
+    fu = float(np.median(gbw))
+    spread = float(np.max(np.abs(gbw / fu - 1)))
+    if spread > OL_SLOPE_SPREAD:
+        raise SimError(f"open-loop gain: f |A| spreads by {spread:.0%} on its slope (at most "
+                       f"{OL_SLOPE_SPREAD:.0%}): not a one-pole amplifier in the band")
+    return fu
+
+
+def open_loop_with_cc(freq, a_ol, fu, cc_scale):
+    """A(f) with the Miller capacitor scaled by cc_scale: 1/A' = 1/A + j f (cc_scale - 1)/fu
+    (the Miller integrator's gm1 / (j 2 pi f Cc) term grows with Cc; the rest is kept)."""
+    f = np.asarray(freq, dtype=float)
+    return 1.0 / (1.0 / np.asarray(a_ol, dtype=complex) + 1j * f * (cc_scale - 1.0) / fu)
+
+
+def noise_split(model, code=None, cc_scale=1.0):
     """The model's output noise at the amplifier noise bench's temperature, split by source:
     pnp flicker and shot (each diode's density from its bench at the model's own current, the
-    shot part 2 q I rd^2), resistor thermal 4 k T R, amplifier white and flicker (its fit).
-    Each source reaches vout through the core's low-frequency equations (the loop holding
-    a = b); returns {name: uVrms over the noise band} and the total."""
+    shot part 2 q I rd^2), resistor thermal 4 k T R, amplifier flicker (its fit) and the rest
+    of the amplifier's measured input noise (white). Each source reaches vout through the
+    core's low-frequency equations (the loop holding a = b), times the loop's closed-loop
+    response T/(1 + T), T(f) = A(f) beta, with beta = beta- - beta+ from the same equations
+    and A(f) the amplifier's open-loop gain measured in its load: the loop's bandwidth filters
+    the band. cc_scale multiplies the Miller capacitor (open_loop_with_cc): the bandwidth
+    lever, all else kept.
+    Returns {name: uVrms over the noise band} and the total."""
     d = model.data
     temp = d.amp_noise_temp
     if not np.isclose(temp, d.pnp_noise_temp):
@@ -529,16 +573,23 @@ def noise_split(model, code=None):
     shot1 = 2 * Q_E * i1 * rd1 ** 2
     shot2 = 2 * Q_E * i2 * rd2 ** 2
     white, corner = amp_noise_fit(f, d.amp_noise)
+    flicker = white ** 2 * corner / f
+    fu = gain_bandwidth(f, d.amp_ol)
+    beta = 1.0 / gain["amp"]
+    t = open_loop_with_cc(f, d.amp_ol, fu, cc_scale) * beta
+    loop = np.abs(t / (1 + t)) ** 2
     psd = {
         "pnp shot": gain["q1"] ** 2 * shot1 + gain["q2"] ** 2 * shot2 + 0 * f,
         "pnp flicker": (gain["q1"] ** 2 * np.clip(q1_total - shot1, 0, None)
                         + gain["q2"] ** 2 * np.clip(q2_total - shot2, 0, None)),
         "resistor thermal": kt4 * (gain["r1"] ** 2 * r1 + gain["r2"] ** 2 * r2
                                    + gain["r3"] ** 2 * r3) + 0 * f,
-        "amplifier white": gain["amp"] ** 2 * white ** 2 + 0 * f,
-        "amplifier flicker": gain["amp"] ** 2 * white ** 2 * corner / f,
+        "amplifier white": gain["amp"] ** 2 * np.clip(d.amp_noise ** 2 - flicker, 0, None),
+        "amplifier flicker": gain["amp"] ** 2 * flicker,
     }
+    psd = {k: v * loop for k, v in psd.items()}
     out = {k: integrate_noise(f, v, *NOISE_BAND) * 1e6 for k, v in psd.items()}
     out["total"] = integrate_noise(f, sum(psd.values()), *NOISE_BAND) * 1e6
     return {"uvrms": out, "temp": temp, "i1": i1, "i2": i2, "amp_white": white,
-            "amp_corner": corner, "gain_amp": gain["amp"], "freq": f, "psd": psd}
+            "amp_corner": corner, "gain_amp": gain["amp"], "a0": float(abs(d.amp_ol[0])), "fu": fu / cc_scale,
+            "f_loop": fu / cc_scale * beta, "freq": f, "psd": psd}
