@@ -262,3 +262,57 @@ def test_model_log_missing_once_the_row_is_measured_fails(root):
     edit_report(root, "vintor", lambda r: r["figures"].update({"spec.model_match": 0.4}))
     with pytest.raises(DatasheetError, match="model log"):
         datasheet.curves(root, root / "docs", draw=False)
+
+
+# ---- the README's table of the specification's rows (design review of the drawn core and the
+# whole circuit, E8) ------------------------------------------------------------------------------
+
+def readme_rows(root):
+    text = (root / "README.md").read_text()
+    _, table, _ = datasheet.readme_block(text, "README")
+    return {datasheet.split_row(line)[0]: dict(zip(datasheet.README_HEAD,
+                                                   datasheet.split_row(line)))
+            for line in table[2:]}
+
+
+def test_generate_writes_the_readme_table_of_the_locked_rows(root):
+    datasheet.generate(root, commit=COMMIT)
+    text = (root / "README.md").read_text()
+    assert text.startswith("# A project's README") and text.rstrip().endswith("of the README.")
+    rows = readme_rows(root)
+    # the locked rows of the case's limits, in its order: no project row, no other configuration
+    assert list(rows) == ["tc_corner", "noise", "model_match", "noise_stretch"]
+    noise = rows["noise"]
+    assert (noise["Figure"], noise["Bar"], noise["Worst corner"], noise["Status"]) == (
+        "112.2 uVrms", "at most 150 uVrms", "ss_cold", "met")
+    assert noise["Source"] == "schematic, with the drawn leaves extracted"
+
+
+@pytest.mark.parametrize("factor", [1.02, 0.98])
+def test_check_fails_on_a_readme_figure_moved_by_two_percent(root, capsys, factor):
+    """The datasheet written from the new run, the README's table left from the old one."""
+    datasheet.generate(root, commit=COMMIT)
+    readme = root / "README.md"
+    old = readme.read_text()
+    scale_figure(root, "vintor", "noise", factor)
+    datasheet.generate(root, commit=COMMIT)
+    readme.write_text(old)
+    assert datasheet.main(["--check", "--root", str(root)]) == 1
+    out = capsys.readouterr().out
+    assert "README.md: noise: figure 112.2 committed" in out
+    assert "vintor:noise" not in out   # the datasheet itself agrees with the run
+
+
+def test_check_fails_on_a_readme_row_edited_by_hand(root, capsys):
+    datasheet.generate(root, commit=COMMIT)
+    readme = root / "README.md"
+    readme.write_text(readme.read_text().replace("| met |", "| met, by hand |", 1))
+    assert datasheet.main(["--check", "--root", str(root)]) == 1
+    assert "README.md: tc_corner: status" in capsys.readouterr().out
+
+
+def test_readme_without_its_markers_is_refused(root):
+    (root / "README.md").write_text("# A README with no results table\n")
+    with pytest.raises(DatasheetError, match="marker"):
+        datasheet.generate(root, commit=COMMIT)
+    assert not (root / "docs" / "datasheet.md").exists()

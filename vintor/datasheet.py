@@ -1,8 +1,11 @@
 """The datasheet: docs/datasheet.md and its curves, from the whole runs of every configuration.
 
-    python3 -m vintor.datasheet            writes docs/datasheet.md and docs/datasheet_*.png
-    python3 -m vintor.datasheet --check    rebuilds the table from build/signoff and compares it
-                                           with the committed docs/datasheet.md; writes nothing
+    python3 -m vintor.datasheet            writes docs/datasheet.md and docs/datasheet_*.png, and
+                                           the short table of the specification's rows in
+                                           README.md (between its two marker lines)
+    python3 -m vintor.datasheet --check    rebuilds the tables from build/signoff and compares
+                                           them with docs/datasheet.md and README.md; writes
+                                           nothing
 
 Every figure comes from a configuration's build/signoff/NAME/report.json of a whole `signoff
 run` (architecture, Model; design review, D5): a missing report, a PARTIAL one (an --only or
@@ -42,6 +45,13 @@ TOLERANCE = 0.01  # a figure may move by 1% of the committed one (design review,
 PNG_MAX_BYTES = 60_000
 TABLE_HEAD = ("Row", "What it is", "Figure", "Unit", "Bar", "Status", "Configuration",
               "Corner", "Source", "Circuit")
+# the README's short table of the specification's rows (design review of the drawn core and the
+# whole circuit, E8), between these two lines of README.md
+README = Path("README.md")
+README_BEGIN = ("<!-- results: written by vintor/datasheet.py (make datasheet) from the whole "
+                "runs, held by make datasheet-check; do not edit by hand -->")
+README_END = "<!-- end of results -->"
+README_HEAD = ("Row", "What it is", "Figure", "Bar", "Worst corner", "Source", "Status")
 LEAVES_DRAWN = ("vintor_pnp", "vintor_res", "vintor_pair")
 LAYOUT_PICTURES = tuple(f"docs/layout_{leaf}.png" for leaf in LEAVES_DRAWN)
 PENDING = "open in signoff/pending"
@@ -379,6 +389,31 @@ def table_lines(rows):
     return lines
 
 
+def split_row(line):
+    """The cells of one Markdown table line ('|' inside a cell is written '\\|')."""
+    return [c.strip().replace(r"\|", "|") for c in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+
+
+def figure_fault(label, old, now, slack=0.0):
+    """A line saying how a figure moved from its committed text `old` to `now` by more than 1%
+    (plus `slack`, relative, for a figure written to fewer digits), or None. Texts may carry
+    a unit after the number; an empty one is no figure."""
+    if (old == "") != (now == ""):
+        return f"{label}: figure {old or 'none'} committed, {now or 'none'} now"
+    if not old:
+        return None
+    try:
+        before = float(old.split()[0])
+    except ValueError:
+        return f"{label}: committed figure {old!r} is not a number"
+    after = float(now.split()[0])
+    if abs(after - before) > TOLERANCE * abs(before) + slack * abs(after):
+        moved = "" if before == 0 else f" ({(after - before) / abs(before):+.2%})"
+        return (f"{label}: figure {before:g} committed, {after:g} now{moved}, more than "
+                f"{TOLERANCE:.0%}")
+    return None
+
+
 def parse_table(text, where):
     """The rows of the datasheet's table, as {(config, row): {column: text}}."""
     head = "| " + " | ".join(TABLE_HEAD) + " |"
@@ -390,8 +425,7 @@ def parse_table(text, where):
     for line in lines[start:]:
         if not line.startswith("|"):
             break
-        cells = [c.strip().replace(r"\|", "|")
-                 for c in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        cells = split_row(line)
         if len(cells) != len(TABLE_HEAD):
             raise DatasheetError(f"{where}: table line with {len(cells)} cells: {line!r}")
         entry = dict(zip(TABLE_HEAD, cells))
@@ -415,23 +449,86 @@ def compare(committed, rows):
     for key in sorted(committed.keys() & new.keys()):
         old, now = committed[key], new[key]
         label = f"{key[0]}:{key[1]}"
-        if (old["Figure"] == "") != (now["Figure"] == ""):
-            faults.append(f"{label}: figure {old['Figure'] or 'none'} committed, "
-                          f"{now['Figure'] or 'none'} now")
-        elif old["Figure"]:
-            try:
-                before = float(old["Figure"])
-            except ValueError:
-                faults.append(f"{label}: committed figure {old['Figure']!r} is not a number")
-                continue
-            after = float(now["Figure"])
-            if abs(after - before) > TOLERANCE * abs(before):
-                moved = "" if before == 0 else f" ({(after - before) / abs(before):+.2%})"
-                faults.append(f"{label}: figure {before:g} committed, {after:g} now{moved}, "
-                              f"more than {TOLERANCE:.0%}")
+        fault = figure_fault(label, old["Figure"], now["Figure"])
+        if fault:
+            faults.append(fault)
         for column in ("Status", "Source", "Unit", "Bar"):
             if old[column] != now[column]:
                 faults.append(f"{label}: {column.lower()} {old[column]!r} committed, "
+                              f"{now[column]!r} now")
+    return faults
+
+
+# ---------------------------------------------------------------- the README's table
+
+def spec_rows(root, rows):
+    """The rows of the top configuration that are the specification's (the locked limits), in
+    the locked file's order."""
+    names = [spec["name"] for spec in load_toml(root, str(LOCKED)).get("spec", [])]
+    top = {row.name: row for row in rows if row.config == TOP}
+    missing = [n for n in names if n not in top]
+    if missing:
+        raise DatasheetError(f"locked rows {', '.join(missing)} are not rows of {TOP}")
+    return [top[n] for n in names]
+
+
+def readme_cells(row):
+    figure = "" if row.figure is None else f"{row.figure:.4g} {row.unit}".strip()
+    where = row.corner.removeprefix("at ")
+    return (row.name, row.about, figure, f"{row.bar} {row.unit}".strip(), where, row.source,
+            row.status)
+
+
+def readme_table(rows):
+    lines = ["| " + " | ".join(README_HEAD) + " |", "|---" * len(README_HEAD) + "|"]
+    lines += ["| " + " | ".join(map(_cell, readme_cells(row))) + " |" for row in rows]
+    return lines
+
+
+def readme_block(text, where):
+    """(before, table lines, after) of README.md around its results table; the two marker lines
+    must be there once each, in order."""
+    lines = text.splitlines()
+    if lines.count(README_BEGIN) != 1 or lines.count(README_END) != 1:
+        raise DatasheetError(f"{where}: the results table's marker lines are missing or twice")
+    a, b = lines.index(README_BEGIN), lines.index(README_END)
+    if b < a:
+        raise DatasheetError(f"{where}: the results table's end marker comes first")
+    return lines[:a + 1], lines[a + 1:b], lines[b:]
+
+
+def write_readme(root, rows):
+    path = root / README
+    before, _, after = readme_block(read_text(path, "README"), path)
+    path.write_text("\n".join(before + readme_table(rows) + after) + "\n")
+
+
+def compare_readme(root, rows):
+    """The differences of the README's table from the rows of a new run, one line each."""
+    path = root / README
+    _, table, _ = readme_block(read_text(path, "README"), path)
+    head = "| " + " | ".join(README_HEAD) + " |"
+    if not table or table[0] != head:
+        return [f"{README}: its results table has no header line"]
+    committed = {}
+    for line in table[2:]:
+        cells = split_row(line)
+        if len(cells) != len(README_HEAD):
+            return [f"{README}: table line with {len(cells)} cells: {line!r}"]
+        committed[cells[0]] = dict(zip(README_HEAD, cells))
+    faults = []
+    new = {row.name: dict(zip(README_HEAD, readme_cells(row))) for row in rows}
+    for name in committed.keys() ^ new.keys():
+        faults.append(f"{README}: row {name} in {'it' if name in committed else 'the run'} only")
+    for name in sorted(committed.keys() & new.keys()):
+        old, now = committed[name], new[name]
+        # the README prints four digits: its rounding is allowed on top of the 1%
+        fault = figure_fault(f"{README}: {name}", old["Figure"], now["Figure"], slack=5e-4)
+        if fault:
+            faults.append(fault)
+        for column in ("Bar", "Source", "Status"):
+            if old[column] != now[column]:
+                faults.append(f"{README}: {name}: {column.lower()} {old[column]!r} committed, "
                               f"{now[column]!r} now")
     return faults
 
@@ -820,7 +917,10 @@ def generate(root, commit=None):
     docs.mkdir(exist_ok=True)
     made = curves(root, docs)
     text = render(root, rows, verdicts, made, commit)
+    top_rows = spec_rows(root, rows)
+    readme_block(read_text(root / README, "README"), root / README)
     (root / DATASHEET).write_text(text + "\n")
+    write_readme(root, top_rows)
     missed = [r for r in rows if not r.status.startswith("met")]
     print(f"datasheet: wrote {DATASHEET} ({len(rows)} rows, {len(missed)} not met) and "
           f"{sum(c.drawn for c in made)} curves from the whole runs of "
@@ -837,13 +937,13 @@ def check(root):
     curves(root, root / DATASHEET.parent, draw=False)
     path = root / DATASHEET
     committed = parse_table(read_text(path, "committed datasheet"), path)
-    faults = compare(committed, rows)
+    faults = compare(committed, rows) + compare_readme(root, spec_rows(root, rows))
     for fault in faults:
         print(f"datasheet check: {fault}")
     if faults:
         raise DatasheetError(f"{len(faults)} differences from the committed {DATASHEET}")
     print(f"datasheet check: {len(rows)} rows, every figure within {TOLERANCE:.0%} of "
-          f"{DATASHEET}")
+          f"{DATASHEET} and of the table in {README}")
 
 
 def main(argv=None):
