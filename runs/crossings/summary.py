@@ -1,9 +1,11 @@
 """Summarises the crossings scan's logs (runs/crossings/*.log, written by runs/crossings/scan.sh)
 into the table of docs/crossings.md: one row a case (process and passives, temperature, supply),
 the worst figure of each bench over the case's ramps, loads and codes, and a mark (*) where a
-figure misses a limit: the specification's (function, settle, startup_off, pm, psrr, noise) or
-the project's (a0_db, pair_vsd, release_max, hold_margin, trimsw_ron). The tail's Vsd is shown,
-not marked: its row stands at ss_cold and the sf cold crossing only. GENERATED output: the table
+figure misses a limit: the specification's (function, settle, startup_off, pm, psrr) or the
+project's (vout_peak, a0_db, gm_db, pair_vsd, psrr_100k, psrr_1m, noise_corners, release_max,
+hold_margin, trimsw_ron; the noise is marked against the project's 120 uVrms, under the
+specification's 150). The tail's Vsd (the psrr bench's, over codes 0, 16 and 31) is shown, not
+marked: its row stands at ss_cold and the sf cold crossing only. GENERATED output: the table
 between the markers in docs/crossings.md is this script's (`python3 runs/crossings/summary.py`).
 A log line that it cannot read is an error, not a skip.
 """
@@ -21,13 +23,17 @@ BASE = {"fs": "fs", "sf": "sf", "ss_cold": "ss, R C high", "ff_cold": "ff, R C l
 COLUMNS = [
     ("Vout V", "startup", "vout_v", None, lambda v: 1.10 <= v <= 1.34, "{:.4f}"),
     ("settle us", "startup", "t_settle_us", max, lambda v: v <= 50, "{:.1f}"),
+    ("peak mV", "startup", "vout_peak_mv", max, lambda v: v <= 60, "{:.1f}"),
     ("residual nA", "startup", "ikick_ua", max, lambda v: v <= 0.1, None),
     ("a0 dB", "loop", "a0_db", min, lambda v: v >= 74, "{:.1f}"),
     ("pm deg", "loop", "pm_deg", min, lambda v: v >= 50, "{:.1f}"),
-    ("tail Vsd V", "loop", "tail_vsd_v", min, None, "{:.3f}"),
+    ("gm dB", "loop", "gm_db", min, lambda v: v >= 10, "{:.1f}"),
+    ("tail Vsd V", "psrr", "tail_vsd_v", min, None, "{:.3f}"),
     ("pair Vsd V", "loop", "pair_vsd_v", min, lambda v: v >= 0.15, "{:.3f}"),
     ("PSRR dB", "psrr", "psrr_db", min, lambda v: v >= 46, "{:.1f}"),
-    ("noise uVrms", "noise", "vn_uvrms", max, lambda v: v <= 150, "{:.1f}"),
+    ("PSRR 100k dB", "psrr", "psrr_100k_db", min, lambda v: v >= 40, "{:.1f}"),
+    ("PSRR 1M dB", "psrr", "psrr_1m_db", min, lambda v: v >= 30, "{:.1f}"),
+    ("noise uVrms", "noise", "vn_uvrms", max, lambda v: v <= 120, "{:.1f}"),
     ("release V", "hold", "v_release_dc_v", max, lambda v: v <= 1.05, "{:.3f}"),
     ("hold margin V", "hold", "hold_margin_v", min, lambda v: v >= 0.05, "{:.3f}"),
     ("Ron/seg", "trimsw", "ron_frac_max", max, lambda v: v <= 0.05, "{:.3f}"),
