@@ -60,11 +60,15 @@ xm5l   out out x5 vss sky130_fd_pr__nfet_01v8 w=32 l=1 as=9.28 ad=9.28 ps=64.58 
 * stage 2 source: 24x the pbias diode (vintor_bias), weak inversion, Vsd 0.4 V at ss_cold;
 * it covers the load (12 uA), the legs (12 uA), Rb (2 uA) and the sink (14 uA at ss_hot)
 xm6    out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=1 as=174 ad=174 ps=1200.58 pd=1200.58
-* Miller compensation: Cc = 2 x 3.75 pF MIM (crossover 110 to 250 kHz with beta- - beta+ = 0.11),
-* top plate (c0) on the zero resistor's side; Rz about 8 kohm, above 1/gm5, puts the zero in the LHP
+* Miller compensation, also the noise band's filter: Cc = 60 pF, two 30 pF MIM layers stacked
+* (cap_mim_m3_1 under cap_mim_m3_2, 121.6 um square, 14,800 um^2 of the macro). It brings the
+* loop's crossover from about 160 kHz to about 22 kHz at tt (beta- - beta+ = 0.11), so that
+* the white noise of the amplifier, the core resistors and the diodes' shot noise is cut above
+* it: 101.8 to 75.3 uVrms at tt (noise deck; docs/noise.md). Top plate (c0) on the zero
+* resistor's side; Rz about 8 kohm, above 1/gm5, puts the zero in the LHP
 xrz    d2 cz vss sky130_fd_pr__res_high_po w=0.69 l=15.6
-xcc1   cz out sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-xcc2   cz out sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcc1   cz out sky130_fd_pr__cap_mim_m3_1 w=121.6 l=121.6
+xcc2   cz out sky130_fd_pr__cap_mim_m3_2 w=121.6 l=121.6
 * estimated wire loads (undrawn; the pair's own are in its extracted layout)
 cwtail tail vss 50f
 cwd2   d2   vss 40f
