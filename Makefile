@@ -17,7 +17,7 @@ AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 CONFIGS := $(sort $(filter-out %.limits.toml %.library.toml %.benches.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: sim trim tc pnp nominal test budget layout layout-png signoff mc-long datasheet res \
-	crossings datasheet-check
+	crossings datasheet-check psrr-paths
 
 ## sim: the DC, AC, .noise and transient benches at one corner, e.g.
 ##      make sim CORNER=ss VDD=1.62 TEMP=-40
@@ -38,6 +38,15 @@ tc:
 nominal:
 	signoff sim $(CONFIG) nominal --corner tt --samples 0
 	@grep -h "^nominal:" build/signoff/vintor.sim.nominal/spec/nominal/tt/command.log
+
+## psrr-paths: each supply path's share of the PSRR at DC, 100 kHz and 1 MHz, at one corner and
+##             the codes given (default 0, 16 and 31), e.g. make psrr-paths CORNER=ss_hot CODES=16,31;
+##             each run's table is paths.md in its folder under build/signoff/
+CODES ?= 0,16,31
+psrr-paths:
+	signoff sim $(CONFIG) psrr_paths --corner $(SIM_CORNER) --samples 0 --at code=$(CODES) $(AT_ARG)
+	@for f in build/signoff/$(basename $(notdir $(CONFIG))).sim.psrr_paths/spec/psrr_paths/*/paths.md; do \
+	  cat $$f; echo; done
 
 ## pnp: the diode block alone beside the small unit (VEB, dVEB bow, noise at node a)
 pnp:
