@@ -5,8 +5,8 @@
 * Stage 2: nfet common source sinking, pfet source (from pbias) feeding vout, the legs, the
 * load and Rb. Miller Cc is MIM (a MOS cap sits in depletion at ss_cold); Rz is a kit resistor.
 * Currents at tt (operating point of the loop deck): tail 9.8 uA (5x the pbias diode), of which
-* 1.1 uA feeds the cascode-bias diode and 8.7 uA the pair; stage-2 source 47 uA (24x), sink
-* 22 uA, cascode bias 1.1 uA.
+* 1.1 uA feeds the cascode-bias diode and 8.7 uA the pair; stage-2 source 47 uA (640/25 of the
+* pbias diode, cascoded), sink 22 uA, cascode bias 1.1 uA, the stage-2 cascode's gate 0.23 uA.
 * Headroom: the stage-1 stack runs from the tail (input common mode plus the pair's Vsg) down to
 * d1 (one lvt VGS plus 0.05 V). It is shortest at fs, 125 C (fast pfet, slow nfet, common mode
 * 0.56 V): 0.36 V for the pair and its cascode together, which caps the gain there at about
@@ -57,9 +57,41 @@ xm5    x5 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=512 l=1 as=148.48 ad=148.48 p
 * leaves M5 0.7 V; with out near 0 V it is off, so that the sink cannot hold Vout down against
 * the start-up's kick while stage 1 is out of its range (no false state at power-up)
 xm5l   out out x5 vss sky130_fd_pr__nfet_01v8 w=32 l=1 as=9.28 ad=9.28 ps=64.58 pd=64.58
-* stage 2 source: 24x the pbias diode (vintor_bias), weak inversion, Vsd 0.4 V at ss_cold;
-* it covers the load (12 uA), the legs (12 uA), Rb (2 uA) and the sink (14 uA at ss_hot)
-xm6    out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=1 as=174 ad=174 ps=1200.58 pd=1200.58
+* stage 2 source: xm6, 25.6x the pbias diode (vintor_bias), weak inversion; it covers the load
+* (12 uA), the legs (12 uA), Rb (2 uA) and the sink (16.5 uA at ss_hot, 22 uA at tt: psrr deck,
+* code 16). Above the loop's crossover vout is held only by 1/gm5, so whatever current the
+* supply pushes through the source lands on vout (design review of the drawn core and the whole
+* circuit, E3). Uncascoded, its output conductance (2.7 uS at tt, 4.2 uS at ss_hot with 0.29 V
+* across it at code 31) gave 46.9 dB at 100 kHz at tt and 38.1 dB at ss_hot, code 31
+* (psrr_paths bench, the stage-2 source's path; docs/supply-paths.md). Now cascoded by xm6c in
+* its own n-well (tied to x6): xm6 keeps 0.09 V (ss_cold) to 0.16 V (ff_hot) and the cascode the
+* rest, 0.16 V at ss_hot, code 31, the least (1.62 V against Vout 1.326 V): that path gives 51.9
+* and 52.8 dB at 100 kHz and 1 MHz at tt, 43.9 and 42.1 dB at ss_hot, code 31. xm6 is 640 um
+* rather than 600 um to give back the current that its lower Vsd takes (sink 16.5 uA at
+* ss_hot, code 16, against 15.8 uA before)
+xm6    x6 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 as=185.6 ad=185.6 ps=1280.58 pd=1280.58
+xm6c   out pcas x6 x6 sky130_fd_pr__pfet_01v8 w=600 l=1 as=174 ad=174 ps=1200.58 pd=1200.58
+* the cascode's gate pcas hangs from pbias: pcas = pbias - I*R, R 5 x (w 0.35, l 100), about
+* 0.5 Mohm, I 0.17 to 0.34 uA from the sink xmqs (a 1:5 copy of the cascode-bias diode xmcl),
+* 0.09 to 0.16 V (ss_cold to ff_hot). Tied to pbias, it moves with pbias at power-up and in
+* every operating-point search: a gate from a pfet diode of its own on vdd left the whole
+* circuit's operating point unsolved at some codes at tt and at the sf cold crossing
+* (docs/failures/cascode-gate-convergence.md). The sink's 0.23 uA (tt) goes through the pbias
+* diode, which the bias mirror's 9.4:10 makes up (vintor_bias)
+xrq1   pbias rq1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq2   rq1 rq2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq3   rq2 rq3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq4   rq3 rq4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq5   rq4 pcas vss sky130_fd_pr__res_high_po w=0.35 l=100
+xmqs   pcas vnl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* pcas held to vdd above 1/(2 pi R C) = 64 kHz: 4.9 pF of MIM, two 2.45 pF layers stacked
+* (cap_mim_m3_1 under cap_mim_m3_2, 35 um square, 1,225 um^2), top plates on pcas. To vdd, not to
+* pbias: with 10 pF on 1 Mohm the psrr deck gave 45.5 dB at 100 kHz at ss_hot, code 31, with
+* the capacitor to vdd and 38.2 dB with it to pbias; but 10 pF on 1 Mohm (10 us) slowed the
+* settling at tt to 59.9 us, and 4.9 pF on 0.5 Mohm settles in 35.7 us (startup bench;
+* docs/failures/cascode-gate-settling.md)
+xcq1   pcas vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcq2   pcas vdd sky130_fd_pr__cap_mim_m3_2 w=35 l=35
 * Miller compensation, also the noise band's filter: Cc = 60 pF, two 30 pF MIM layers stacked
 * (cap_mim_m3_1 under cap_mim_m3_2, 121.6 um square, 14,800 um^2 of the macro). It brings the
 * loop's crossover from about 160 kHz to about 22 kHz at tt (beta- - beta+ = 0.11), so that

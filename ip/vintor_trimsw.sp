@@ -11,7 +11,16 @@
 * itself): Ron/segment 0.033 at tt, 0.038 at ff_hot, and 0.046 at ss with low R and C, 125 C,
 * 1.62 V, the worst case of the crossings (trimsw bench, crossings scan; at 0.87 of these
 * widths that case had 0.052).
-* Gate buffers: two minimum inverters from vdd; a high pin drives the gate to vdd (switch off).
+* Gate buffers: two inverters from vddf, vdd through about 1 Mohm of res_high_po with 1 pF of
+* MIM to vss; a high pin drives the gate to vddf (switch off). An off switch's gate sits over its
+* channel and its n-well at vout, about 4.5 pF at code 31 (review of the plan for the output's
+* edges, F3): from vdd directly it gave 54.8 dB at 100 kHz and 34.4 dB at 1 MHz at tt, 52.1
+* and 32.0 dB at ss_hot (psrr_paths bench, the trim gates' path, code 31). Through the RC, which
+* the gates' own capacitance joins, 61.3 and 59.9 dB at tt, 59.6 and 58.6 dB at ss_hot. The
+* buffers only leak, so vddf sits 0.02 mV (tt) to 0.19 mV (ff_hot) under vdd. Their devices are
+* at L = 1 um: at L = 0.15 um their leakage dropped vddf by 0.2 V at fs, 125 C, the off gates
+* leaked with it, and PSRR at DC fell to 47.0 dB at code 16 (docs/failures/
+* trim-buffer-leakage.md).
 .subckt vintor_trimsw vdd vss vout s0 s1 s2 s3 s4 trim4 trim3 trim2 trim1 trim0
 * switches, source at the vout side
 xsw4  s4 g4 vout vout sky130_fd_pr__pfet_01v8_lvt w=28 l=0.7 as=8.12 ad=8.12 ps=56.58 pd=56.58
@@ -20,26 +29,39 @@ xsw2  s2 g2 s3   vout sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 as=29 ad=29 ps=200
 xsw1  s1 g1 s2   vout sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 as=58 ad=58 ps=400.58 pd=400.58
 xsw0  s0 g0 s1   vout sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 as=116 ad=116 ps=800.58 pd=800.58
 * gate buffers: pin -> n -> g
-xi4n  n4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xi4p  n4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xo4n  g4 n4    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xo4p  g4 n4    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xi3n  n3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xi3p  n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xo3n  g3 n3    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xo3p  g3 n3    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xi2n  n2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xi2p  n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xo2n  g2 n2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xo2p  g2 n2    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xi1n  n1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xi1p  n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xo1n  g1 n1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xo1p  g1 n1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xi0n  n0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xi0p  n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xo0n  g0 n0    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xo0p  g0 n0    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xi4n  n4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xi4p  n4 trim4 vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xo4n  g4 n4    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xo4p  g4 n4    vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xi3n  n3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xi3p  n3 trim3 vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xo3n  g3 n3    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xo3p  g3 n3    vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xi2n  n2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xi2p  n2 trim2 vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xo2n  g2 n2    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xo2p  g2 n2    vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xi1n  n1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xi1p  n1 trim1 vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xo1n  g1 n1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xo1p  g1 n1    vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xi0n  n0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xi0p  n0 trim0 vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xo0n  g0 n0    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xo0p  g0 n0    vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* the buffers' supply filter: 10 x (w 0.35, l 100), about 1 Mohm, and 1 pF (22.4 um square,
+* 500 um^2); with the off gates' 4.5 pF at code 31 the corner is near 30 kHz
+xrf1  vdd  rf1  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf2  rf1  rf2  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf3  rf2  rf3  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf4  rf3  rf4  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf5  rf4  rf5  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf6  rf5  rf6  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf7  rf6  rf7  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf8  rf7  rf8  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf9  rf8  rf9  vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf10 rf9  vddf vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcf   vddf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * estimated wire loads (undrawn)
 cws4  s4 vss 20f
 cws3  s3 vss 20f
