@@ -4,17 +4,23 @@
 * the nfet common-source stage 2 turns it back: out rises with inp - inn.
 * Stage 2: nfet common source sinking, pfet source (from pbias) feeding vout, the legs, the
 * load and Rb. Miller Cc is MIM (a MOS cap sits in depletion at ss_cold); Rz is a kit resistor.
-* Currents at tt (operating point of the loop deck): tail 9.8 uA (5x the pbias diode), of which
-* 1.1 uA feeds the cascode-bias diode and 8.7 uA the pair; stage-2 source 47 uA (640/25 of the
+* Currents at tt (operating point of the loop deck): tail 8.2 uA (6.4 uA at ss_cold), of which
+* 1.1 uA feeds the cascode-bias diode and 7.1 uA the pair; stage-2 source 47 uA (640/25 of the
 * pbias diode, cascoded), sink 22 uA, cascode bias 1.1 uA, the stage-2 cascode's gate 0.23 uA.
 * Headroom: the stage-1 stack runs from the tail (input common mode plus the pair's Vsg) down to
 * d1 (one lvt VGS plus 0.05 V). It is shortest at fs, 125 C (fast pfet, slow nfet, common mode
-* 0.56 V): 0.36 V for the pair and its cascode together, which caps the gain there at about
-* 71 dB (docs/failures/stage1-cascode-bias-from-ground.md).
+* 0.56 V): about 0.33 V for the pair and its cascode together, which caps the gain there at
+* about 67 dB (docs/failures/stage1-cascode-bias-from-ground.md,
+* docs/failures/psrr-100k-sf-cold-tail.md).
 .subckt vintor_ea vdd vss inp inn out pbias
-* tail: weak inversion (W/L = 125 at about 10 uA) so it saturates within about 80 mV at ss_cold,
-* where the pair's source sits at 1.5 V on a 1.62 V supply
-xmt    tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=1 as=36.25 ad=36.25 ps=250.58 pd=250.58
+* tail: weak inversion (W/L = 150) so it saturates within about 80 mV at ss_cold, where the
+* pair's source sits at 1.45 V on a 1.62 V supply. L = 2 (against the pbias diode's 1) for its
+* output conductance: at sf, -40 C, 1.62 V its Vsd is 0.105 to 0.119 V over codes 0 to 31, and
+* what vdd moves in its current reaches vout above the mirror's pole; at L = 1 (125/1, 9.5 uA
+* there) PSRR at 100 kHz was 30.8 dB at code 31, here 40.7 dB (psrr bench, schematic of the
+* undrawn blocks; docs/failures/psrr-100k-sf-cold-tail.md). Its current, 8.2 uA at tt, is 0.33
+* of the pbias diode's at L = 1
+xmt    tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=2 as=87 ad=87 ps=600.58 pd=600.58
 xpair  tail inn inp p1 p2 vss vintor_pair
 * pair cascodes (lvt, wells at the tail): their gate vcp hangs from the tail (xmcd below), so the
 * pair's Vsd is the difference of two lvt pfet drops, about 0.2 V at every skew and temperature

@@ -636,7 +636,7 @@ def draw_res(layout, stripes=STRIPES, tracks=TRACKS):
 # ==== vintor_pair ====
 
 # Finger and strip sizes (x runs along the row, y along the gate width)
-W = 75000          # gate width per finger (schematic w=75)
+W = 100000         # gate width per finger (schematic w=100)
 L = 5000           # gate length (schematic l=5)
 PD = 290           # drain strip: licon 170 + 2 x 60 (licon.11 0.055 to gate, licon.5c 0.06)
 PS = 300           # source p+ beside a gate: a butted n-tap keeps 0.30 from a pfet gate (poly.6)
@@ -721,17 +721,17 @@ def plan_row(row):
 def draw_pair(layout, row=ROW):
     """vintor_pair, the error amplifier's input pair; returns the top cell.
 
-    Sixteen pfet_01v8_lvt fingers of W = 75 um, L = 5 um in one row, in the order of the
+    Sixteen pfet_01v8_lvt fingers of W = 100 um, L = 5 um in one row, in the order of the
     placement table (ROW: ABBA four times, common centroid), a dummy finger at each end held off
     (every terminal at s), one n-well tied to the source s, and a p-substrate tap outside the
     well labelled vss. x runs along the row, y along the gate width.
-      - Gate stripes are vertical: L = 5 um across x, W = 75 um along y, one stripe a finger.
+      - Gate stripes are vertical: L = 5 um across x, W = 100 um along y, one stripe a finger.
       - Strips between gates alternate drain and source. A drain strip (0.29 um) is shared by
         the two fingers of one side beside it. A source strip is p+ 0.30 | n-tap 0.40 | p+ 0.30:
         each finger has its own 0.30 um of source (the schematic's as takes 0.29; a butted tap
         keeps 0.30 from a pfet gate, poly.6), and the butted n-tap ties the well to s within
         reach of every p+ diffusion (latch-up rule LU.3: p+ diffusion within 15 um of an n-tap,
-        which taps at the ends of a 75 um finger alone cannot give).
+        which taps at the ends of a 100 um finger alone cannot give).
       - ABBA four times needs the drain strips at the row's two ends (both d1): each dummy
         stands on its own diffusion, 0.27 um beyond, so that it shares no drain with an active
         finger.

@@ -3,7 +3,7 @@
 DRC, LVS and the offset row are blind to where the fingers sit (LVS merges the parallel fingers
 and drops the shorted dummies), so this test reads the geometry that layout/core.py writes and
 checks the arrangement itself, not the placement table:
-  - eighteen gate stripes (poly over diffusion), each W = 75 um by L = 5 um (the schematic's w and l);
+  - eighteen gate stripes (poly over diffusion), each W = 100 um by L = 5 um (the schematic's w and l);
   - each stripe's gate traced through the metal to its labelled track: g1 (side A), g2 (side B),
     or s for a dummy; in order, dummy, ABBA four times, dummy;
   - each finger's two diffusion strips traced to their labelled nets: s and its own side's drain
@@ -94,11 +94,11 @@ def geometry(gds):
             "nwell": region("nwell"), "tap": region("tap"), "net_at": net_at, "um": um}
 
 
-def test_eighteen_stripes_of_75_by_5(geometry):
+def test_eighteen_stripes_of_100_by_5(geometry):
     stripes = geometry["stripes"]
     assert len(stripes) == 18, f"{len(stripes)} gate stripes, not 18"
     for i, s in enumerate(stripes):
-        assert abs(s["w"] - 75.0) < TOL and abs(s["l"] - 5.0) < TOL, \
+        assert abs(s["w"] - 100.0) < TOL and abs(s["l"] - 5.0) < TOL, \
             f"stripe {i} is W {s['w']:.3f} by L {s['l']:.3f} um"
 
 

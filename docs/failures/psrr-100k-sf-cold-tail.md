@@ -23,3 +23,17 @@ and the pair's Vsg (ip/vintor_pair.sp, a drawn leaf); a lower tail current buys 
 0.5 mV a percent) and raises the noise. Not mended in this work: it wants stage-1 headroom at
 the sf cold crossing (the plan's folded stage 1, review of the plan for the output's edges, F1)
 or a stage-1 mirror whose pole sits far above 100 kHz.
+
+Fix, after the supply work merged with the input pair already at W = 75 um (tail 0.085 to 0.098
+V there, 30.8 to 37.2 dB at 100 kHz, 26.6 to 32.7 dB at 1 MHz): the pair at W = 100 um a finger
+(its Vsg lower by about 10 mV at -40 C) and the tail at W/L = 300/2 instead of 125/1, whose
+current falls to 0.33 of the pbias diode's (8.2 uA at tt, 6.4 uA at ss_cold: another 10 mV off
+the pair's Vsg) and whose output conductance at a given Vsd falls with its length (what-ifs on a
+copy of the psrr deck at the case, code 31: 125/1 30.8 dB, 300/2 36.9 dB at W = 75 um; at
+W = 100 um 34.2 and 40.7 dB). The tail then keeps 0.105 to 0.119 V over codes 31 to 0, and the
+case gives 40.7 to 48.4 dB at 100 kHz and 32.8 to 35.3 dB at 1 MHz (psrr bench, signoff sim on
+signoff/vintor_cross.toml). The price: the stage-1 stack at fs, 125 C loses about 30 mV
+(amplifier gain 67.1 dB there, against 69.2 at W = 75 um; it stands in signoff/pending), the
+crossover at tt 22 to 19 kHz, and the margins of the new rows are thin at code 31: 40.7 dB at
+the sf cold crossing, 40.9 dB at fs, 125 C, 1.62 V, 41.1 dB at ss, low R and C, 125 C, 41.5 dB
+at ss_hot.
