@@ -1,10 +1,12 @@
 * startup: the whole circuit powers up from a {tramp} supply ramp through 10 ohm into
-* 10 pF + 100 kohm, from all nodes at 0 V. Prints vout_v (Vout at the end of the run),
-* v_release_v (Vout when the kick lets go: the start-up's sense node k falls, for the last
-* time, through half the present supply, v(vdd)/2 as it ramps, not half the final one),
-* ikick_ua (once started: |I| into vout + |I| into a + |I| into pbias from the start-up,
-* averaged over the last 20 us), its parts ikick_a_ua (into a) and ikick_vp_ua (into vout and
-* pbias) and, through benches/startup_post.py, t_settle_us.
+* 10 pF + 100 kohm, from all nodes at 0 V, at trim code {code} (the pins follow the supply's
+* ramp, benches/fixture.spi). Prints vout_v (Vout at the end of the run), v_release_v (Vout
+* when the kick lets go: the start-up's kick-on node k falls, for the last time, through half
+* the present supply, v(vdd)/2 as it ramps, not half the final one), ikick_ua (once started:
+* |I| into vout + |I| into a + |I| into pbias from the start-up, averaged over the last 20 us),
+* its parts ikick_a_ua (into a) and ikick_vp_ua (into vout and pbias) and, through
+* benches/startup_post.py, t_settle_us and vout_peak_mv (the peak of Vout over the whole run
+* less its final value).
 .include ip/vintor_ea.sp
 .include benches/core_blocks.spi
 .include benches/core_startup.spi

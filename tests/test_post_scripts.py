@@ -64,6 +64,7 @@ def test_startup_post_missing_file(tmp_path):
     res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
     assert res.returncode != 0
     assert "t_settle_us" not in res.stdout
+    assert "vout_peak_mv" not in res.stdout
 
 
 def test_startup_post_garbled_file(tmp_path):
@@ -88,7 +89,49 @@ def test_startup_post_dead_circuit(tmp_path):
     res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
     assert res.returncode == 0
     assert "t_settle_us" not in res.stdout
+    assert "vout_peak_mv" not in res.stdout
     assert "did not start" in res.stderr
+
+
+def test_startup_post_overshoot(tmp_path):
+    # tests/cases/startup_overshoot.txt: a 1 us ramp, Vout peaks at 1.2775 V at 6 us and ends
+    # at 1.2275 V, 50 mV under its peak; it last leaves the 0.5% band at 10 us (1.24 V) and is
+    # back in it at 12 us (1.23 V): linear crossing at 11.2725 us, 10.2725 us after the ramp
+    shutil.copy(CASES / "startup_overshoot.txt", tmp_path / "startup.txt")
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "vout_peak_mv") == pytest.approx(50.0, abs=1e-6)
+    assert figure(res.stdout, "t_settle_us") == pytest.approx(10.2725, rel=1e-4)
+
+
+def test_startup_post_no_overshoot(tmp_path):
+    # tests/cases/startup_no_overshoot.txt: Vout rises to 1.2275 V without passing it
+    shutil.copy(CASES / "startup_no_overshoot.txt", tmp_path / "startup.txt")
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "vout_peak_mv") == 0.0
+
+
+def test_startup_post_overshoot_during_ramp(tmp_path):
+    # a slow ramp (1 ms) whose Vout passes its final value while the supply still ramps: the
+    # peak counts from the whole record, not only after the ramp
+    t = np.linspace(0, 1.15e-3, 2301)
+    vdd = np.clip(t / 1e-3, 0, 1) * 1.8
+    bump = 0.03 * np.exp(-((t - 0.7e-3) / 30e-6) ** 2)
+    vout = np.minimum(np.clip(t / 1e-3, 0, 1) * 1.8, 1.2275) + bump
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-03")
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "vout_peak_mv") == pytest.approx(30.0, rel=1e-3)
+
+
+def test_startup_post_overshoot_garbled_file(tmp_path):
+    # tests/cases/startup_garbled.txt: the overshoot case with one row cut short
+    shutil.copy(CASES / "startup_garbled.txt", tmp_path / "startup.txt")
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode != 0
+    assert "vout_peak_mv" not in res.stdout
+    assert "t_settle_us" not in res.stdout
 
 
 def test_noise_post(tmp_path):

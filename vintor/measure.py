@@ -124,3 +124,19 @@ def settling_time(t, v, t0, tol_rel, hold_frac=0.1):
     d0, d1 = dev[k] - band, dev[k + 1] - band
     tc = t[k] + (t[k + 1] - t[k]) * d0 / (d0 - d1) if d0 != d1 else t[k + 1]
     return float(max(0.0, tc - t0))
+
+
+def peak_over_final(t, v):
+    """Peak of v over the record less its final value (the last sample), in the unit of v.
+
+    The peak is taken over the whole record, ramp included; a record that never exceeds its
+    final value gives 0. Raises SimError on fewer than two samples, unequal lengths, a
+    non-finite value, or a time scale that is not increasing.
+    """
+    t = _finite_1d("t", t)
+    v = _finite_1d("v", v)
+    if t.size != v.size or t.size < 2:
+        raise SimError(f"peak_over_final: need two or more samples, got {t.size} and {v.size}")
+    if not np.all(np.diff(t) >= 0):
+        raise SimError("peak_over_final: time is not increasing")
+    return float(v.max() - v[-1])
