@@ -98,15 +98,18 @@ xmqs   pcas vnl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=1
 * docs/failures/cascode-gate-settling.md)
 xcq1   pcas vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcq2   pcas vdd sky130_fd_pr__cap_mim_m3_2 w=35 l=35
-* Miller compensation, also the noise band's filter: Cc = 60 pF, two 30 pF MIM layers stacked
-* (cap_mim_m3_1 under cap_mim_m3_2, 121.6 um square, 14,800 um^2 of the macro). It brings the
-* loop's crossover from about 160 kHz to about 22 kHz at tt (beta- - beta+ = 0.11), so that
-* the white noise of the amplifier, the core resistors and the diodes' shot noise is cut above
-* it: 101.8 to 75.3 uVrms at tt (noise deck; docs/noise.md). Top plate (c0) on the zero
-* resistor's side; Rz about 8 kohm, above 1/gm5, puts the zero in the LHP
+* Miller compensation, also the noise band's filter: Cc = 45 pF, two 22.5 pF MIM layers stacked
+* (cap_mim_m3_1 under cap_mim_m3_2, 105.3 um square, 11,100 um^2 of the macro). It brings the
+* loop's crossover from about 160 kHz to 25 kHz at tt (20 to 32 kHz over the five corners; beta-
+* - beta+ = 0.11), so that the white noise of the amplifier, the core resistors and the diodes'
+* shot noise is cut above it: 101.8 to 78.9 uVrms at tt (noise deck; docs/noise.md). At 60 pF
+* (74.7 uVrms) the loop settled after the start-up's release in 56 us at ss_cold against the
+* 50 us bar; at 45 pF in 45.3 us at most (startup bench, codes 0 to 31;
+* docs/failures/settle-after-pbias-capacitor.md). Top plate (c0) on the zero resistor's side;
+* Rz about 8 kohm, above 1/gm5, puts the zero in the LHP
 xrz    d2 cz vss sky130_fd_pr__res_high_po w=0.69 l=15.6
-xcc1   cz out sky130_fd_pr__cap_mim_m3_1 w=121.6 l=121.6
-xcc2   cz out sky130_fd_pr__cap_mim_m3_2 w=121.6 l=121.6
+xcc1   cz out sky130_fd_pr__cap_mim_m3_1 w=105.3 l=105.3
+xcc2   cz out sky130_fd_pr__cap_mim_m3_2 w=105.3 l=105.3
 * estimated wire loads (undrawn; the pair's own are in its extracted layout)
 cwtail tail vss 50f
 cwd2   d2   vss 40f
