@@ -1,6 +1,7 @@
 * vintor_bias: the amplifier's bias from Vout. Rb (res_high_po) from vout into an nfet diode,
-* mirrored into the pfet diode (25/1) that sets pbias for the tail (125/1, 5x), the stage-2
-* source (640/1, 25.6x) and the cascode bias (12.5/1, 0.5x) in vintor_ea.
+* mirrored into the pfet diode (25/1) that sets pbias for the tail (300/2, about 4x the diode's
+* current: 8.2 uA at tt), the stage-2 source (640/1, 25.6x, cascoded) and the cascode bias (12.5/1,
+* 0.5x) in vintor_ea.
 * IRb = (vout - VGS)/Rb, about 1.9 uA at tt. Taking the bias from the regulated Vout keeps it off
 * the supply (PSRR); its zero state is left by the start-up, which pulls pbias.
 * Supply rejection (design review of the drawn core and the whole circuit, E3): above the loop's
@@ -41,8 +42,8 @@ xmnbc nbt rb5 nbd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.5
 xmnb  nbd nbt vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xmnm  nm nbt vss vss sky130_fd_pr__nfet_01v8_lvt w=9.4 l=2 as=2.73 ad=2.73 ps=19.38 pd=19.38
 xmnc  pbias rb5 nm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* pbias diode: the unit of the tail (w 125, 5x), the stage-2 source (w 640, 25.6x) and the
-* cascode bias (w 12.5, 0.5x), same L; Vsg 0.83 V (hot) to 1.12 V (ss_cold)
+* pbias diode: the unit of the stage-2 source (w 640, 25.6x) and the cascode bias (w 12.5,
+* 0.5x), same L; the tail (300/2) takes about 4x at twice the L; Vsg 0.83 V (hot) to 1.12 V (ss_cold)
 xmpb  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 as=7.25 ad=7.25 ps=50.58 pd=50.58
 * pbias held to vdd above the diode's own bandwidth (gm about 38 uS): 5 pF of MIM, top plate
 * (c0) on pbias, bottom plate on vdd. With the cascode mirror and the wire loads still to vss,

@@ -18,8 +18,8 @@
 * output conductance: at sf, -40 C, 1.62 V its Vsd is 0.105 to 0.119 V over codes 0 to 31, and
 * what vdd moves in its current reaches vout above the mirror's pole; at L = 1 (125/1, 9.5 uA
 * there) PSRR at 100 kHz was 30.8 dB at code 31, here 40.7 dB (psrr bench, schematic of the
-* undrawn blocks; docs/failures/psrr-100k-sf-cold-tail.md). Its current, 8.2 uA at tt, is 0.33
-* of the pbias diode's at L = 1
+* undrawn blocks; docs/failures/psrr-100k-sf-cold-tail.md). Its current, 8.2 uA at tt, is about
+* four times the pbias diode's 2.0 uA (W/L 150 against 25, less at the longer L)
 xmt    tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=2 as=87 ad=87 ps=600.58 pd=600.58
 xpair  tail inn inp p1 p2 vss vintor_pair
 * pair cascodes (lvt, wells at the tail): their gate vcp hangs from the tail (xmcd below), so the
@@ -30,16 +30,20 @@ xpair  tail inn inp p1 p2 vss vintor_pair
 xmc1   d1 vcp p1 tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xmc2   d2 vcp p2 tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 * nfet mirror, low-voltage cascode with degenerated lvt devices. Each mirror side is two
-* 512/2 lvt devices in parallel (W/L = 512: deep weak inversion, the lowest VGS for the stack:
+* 256/1 lvt devices in parallel (W/L = 512: deep weak inversion, the lowest VGS for the stack:
 * d1 = 0.28 V at ff_hot, 0.37 V at tt) over 11 kohm (0.05 V at 4.4 uA): gm*R of about 2 cuts
-* their noise current, and the large gate area (2048 um^2 a side) keeps their flicker low. L = 2
-* rather than 1 keeps the degenerated source resistance high at 125 C. The cascodes (48/3, long
-* for their output resistance at 125 C) lift the output resistance at d2; the stage-2 sink
-* holds d2 within about 25 mV of d1.
-xm3    n3 d1 m3 vss sky130_fd_pr__nfet_01v8_lvt w=512 l=2 as=148.48 ad=148.48 ps=1024.58 pd=1024.58
-xm3b   n3 d1 m3 vss sky130_fd_pr__nfet_01v8_lvt w=512 l=2 as=148.48 ad=148.48 ps=1024.58 pd=1024.58
-xm4    n4 d1 m4 vss sky130_fd_pr__nfet_01v8_lvt w=512 l=2 as=148.48 ad=148.48 ps=1024.58 pd=1024.58
-xm4b   n4 d1 m4 vss sky130_fd_pr__nfet_01v8_lvt w=512 l=2 as=148.48 ad=148.48 ps=1024.58 pd=1024.58
+* their noise current. Their gate area (512 um^2 a side) sets the mirror's pole at d1, and above
+* the loop's crossover what vdd moves in the tail's current reaches d2 as the part the mirror
+* does not yet copy, about f/fp: at 512/2 (2048 um^2 a side) PSRR at 100 kHz was 37.2 dB at sf,
+* -40 C, 1.62 V, code 31 with the 45 pF Miller capacitor, at 256/1 44.0 dB (psrr bench and the
+* psrr_paths bench's tail path, schematic; docs/failures/psrr-100k-sf-cold-tail.md), for
+* 0.6 uVrms more noise at tt (79.5 against 78.9, their flicker) and 0.2 dB less gain at fs,
+* 125 C. The cascodes (48/3, long for their output resistance at 125 C) lift the output
+* resistance at d2; the stage-2 sink holds d2 within about 25 mV of d1.
+xm3    n3 d1 m3 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 as=74.24 ad=74.24 ps=512.58 pd=512.58
+xm3b   n3 d1 m3 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 as=74.24 ad=74.24 ps=512.58 pd=512.58
+xm4    n4 d1 m4 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 as=74.24 ad=74.24 ps=512.58 pd=512.58
+xm4b   n4 d1 m4 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 as=74.24 ad=74.24 ps=512.58 pd=512.58
 xr3    m3 vss vss sky130_fd_pr__res_high_po w=1.41 l=46.5
 xr4    m4 vss vss sky130_fd_pr__res_high_po w=1.41 l=46.5
 xm3c   d1 vcn n3 vss sky130_fd_pr__nfet_01v8 w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58

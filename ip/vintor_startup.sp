@@ -2,9 +2,10 @@
 * Two senses hold the kick on (k high, kn low) until vout is past both of their levels. Sense 1,
 * two lvt gate drops, holds the window's floor at the cold corners; sense 2, standard nfets near
 * their zero-TC bias, holds the level up at 125 C, where two gate drops let go at 0.52 to 0.75 V
-* and leave the loop (crossover 15.5 kHz at ss_hot, loop bench) a step of 0.5 to 0.7 V to settle.
-* Release where k falls (hold bench, schematic): @REL5@ at the five corners, @RELX@ at the
-* crossings.
+* and leave the loop (crossover 15.5 kHz at ss_hot with a 60 pF Miller capacitor, loop bench) a
+* step of 0.5 to 0.7 V to settle.
+* Release where k falls (hold bench, schematic): 0.959 to 0.987 V at the five corners, 0.901 to
+* 1.045 V at the crossings' five cases of signoff/vintor_cross.toml.
 * While the kick is on it sinks a bias current from pbias (tail and stage-2 source on, the
 * source capped at 24 times it) and pushes a bias current into node a (a above b, so the pair
 * steers vout up whatever the sign of its offset); it pushes nothing into vout itself. Both come
@@ -18,7 +19,7 @@
 * unsteered (docs/failures/startup-a-push-stop-cold.md). Neither bleed is switched
 * (docs/failures/startup-switched-bleed-operating-point.md): once released the cell draws
 * 0.57 to 1.23 uA, 0.83 uA at tt (the cell alone at the corners and crossings, vout at 1.117 V,
-* scratch runs), and puts @RESA@ at most into a and @RESVP@ into vout and pbias (startup bench,
+* scratch runs), and puts 0.05 nA at most into a and 0.08 nA into vout and pbias (startup bench, ff_hot,
 * rows startup_off_a and startup_off_vp).
 .subckt vintor_startup vdd vss vout a pbias
 * sense 1: two lvt gate drops in deep weak inversion (0.956 V at ss_cold, 1.048 V at the highest

@@ -17,7 +17,7 @@ out=runs/crossings
 benches="${*:-startup loop psrr noise hold trimsw}"
 for b in $benches; do
   case $b in
-    startup) at=(--at tramp=1e-6,1e-3) ;;
+    startup) at=(--at tramp=1e-6,1e-3 --at code=0,16,31) ;;
     loop) at=(--at cload=10p,50p) ;;
     psrr) at=(--at code=0,16,31) ;;
     *) at=() ;;
