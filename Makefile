@@ -83,7 +83,7 @@ res:
 
 ## budget: the model's error budget and noise split at one corner, beside the circuit's box TC
 ##         and the noise deck's .noise total, e.g. make budget CORNER=tt, or at a crossing
-##         corner of its own configuration: make budget CONFIG=signoff/vintor_noise.toml
+##         corner of its own configuration: make budget CONFIG=signoff/vintor_edges.toml
 ##         CORNER=sf_hot_low
 budget:
 	$(PYTHON) -m vintor.budget --config $(CONFIG) --corner $(SIM_CORNER) \

@@ -5,36 +5,67 @@ supply-droop monitor of an inference accelerator, whose rails and droop codes ta
 directly. It is a Kuijk core whose two-stage error amplifier drives both diode-resistor legs
 directly, with no mirrors, run at I1 = 2*I2 (7.3 and 3.65 uA) to lower the noise gain to about
 9; a pfet_01v8_lvt input pair sized for offset and flicker; a bias taken from Vout; a
-bleed-and-kick start-up; and a 5-bit trim of the PTAT resistor, 5.1 mV a step. Supply 1.62 to
-1.98 V through 10 ohm, -40 to 125 C, load 10 pF + 100 kohm. Nominal Vout is 1.2275 V
-(docs/nominal.md).
+bleed-and-kick start-up whose kick is bounded by a bias and never pushes into vout; and a 5-bit
+trim of the PTAT resistor, 5.1 mV a step. The loop's crossover (20 to 32 kHz, set by a 45 pF
+MIM Miller capacitor) is the noise band's filter. Supply 1.62 to 1.98 V through 10 ohm, -40 to
+125 C, load 10 to 50 pF + 100 kohm. Nominal Vout is 1.2275 V (docs/nominal.md).
 
 ## Block diagram
 
 ```
   supply ──10 ohm── vdd ──► ea, bias, startup, trimsw          vss ──► all blocks
 
-                    ┌──────────────── vintor_ea ────────────────┐
+                    ┌──────────────── vintor_ea ─────────────────┐
        a ──────────►│(+) lvt pair (vintor_pair) + lvt cascodes   │
-       b ──────────►│(-) (gate from the tail), degenerated lvt   ├──┬──► vout, 10 pF + 100 kohm
+       b ──────────►│(-) (gate from the tail), degenerated lvt   ├──┬──► vout, 10-50 pF + 100 kohm
                     │    mirror + nfet cascodes, lvt sink +      │  │
-                    │    limiter, pfet source, MIM Cc            │  │
+                    │    limiter, pfet source cascoded (its gate │  │
+                    │    from pbias, filtered to vdd), 45 pF MIM │  │
+                    │    Miller Cc                               │  │
                     └───────────────────▲────────────────────────┘  │
-                                        │ pbias                     │
-  vintor_startup ── kick (vout, a, pbias)► vintor_bias ◄── Rb ───────┤
-  (bleed; senses vout: two lvt gate drops)                          │
+                                        │ pbias (5 pF MIM to vdd)   │
+  vintor_startup ── kick (a, pbias) ───►  vintor_bias ◄── Rb ───────┤
+  (bleed; two senses on vout: two lvt     (cascode mirror)          │
+   drops, four nfets on a bleed)                                    │
        ┌────────────────────────────────────────────────────────────┤
        R1 (34 units)                       R2 segments ◄── vintor_trimsw ◄── trim4..trim0
-       │                                   R2a (59.75 units)
-       a                                    b
+       │                                   R2a (59.75 units)   (gate buffers fed from vdd
+       a                                    b                   through 1 Mohm, 1 pF)
        │                                    R3 (10 units)
        Q1  1 unit                           e2
        │                                    Q2  8 units (vintor_pnp, 3x3 + dummies)
       vss                                  vss
 ```
 
-Vout = VEB1(I1) + (R2/R3) VT ln(8 R2/R1); the amplifier holds a = b. Files: `ip/` one block a
-file (hand-written SPICE, reasons for sizes beside the devices; `ip/vintor_res.sp` is generated
+Vout = VEB1(I1) + (R2/R3) VT ln(8 R2/R1); the amplifier holds a = b.
+
+## Results
+
+The specification's rows, each at its worst corner, from the whole runs of `make signoff`
+(`signoff run` on every configuration in signoff/). Source: "schematic" where any block of the
+run is a schematic (the amplifier around its pair, bias, start-up, trim switches and top-level
+wiring are not drawn yet; the pnp array, the resistor row and the input pair are simulated on
+their extracted netlists), "extracted" where every block is. The table is written by the
+datasheet's generator from the same runs and held by `make datasheet-check`; every row of every
+configuration, with its curves, is in docs/datasheet.md.
+
+<!-- results: written by vintor/datasheet.py (make datasheet) from the whole runs, held by make datasheet-check; do not edit by hand -->
+<!-- end of results -->
+
+Five locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C and 125 C with high R and C; ff 1.98 V
+-40 C and 125 C with low R and C), the five crossing corners of signoff/vintor_cross.toml, the
+sf, 125 C, 1.62 V corner of signoff/vintor_edges.toml, and fixed-seed mismatch where a row asks.
+Only SIGNOFF PASS is signed off; rows still open stand in `signoff/pending` with their reasons
+(signoff says SIGNOFF OPEN when every failure is listed there). The project's own rows beside
+the specification's (start-up overshoot, supply rejection at 100 kHz and 1 MHz, gain margin,
+noise at every corner and crossing, the tail's headroom at three codes) are in the datasheet;
+the crossings scan (docs/crossings.md) runs each block's shortest bench at the crossings of the
+specification's ranges, outside CI. The noise steps are in docs/noise.md, the supply paths in
+docs/supply-paths.md, the design-review findings with their tests in docs/review.md.
+
+## Files
+
+`ip/` one block a file (hand-written SPICE, reasons for sizes beside the devices; `ip/vintor_res.sp` is generated
 by `ip/gen_vintor_res.py`), `layout/core.py` the drawn core (one klayout.db script: the pnp
 array, the resistor row and the input pair, each from a placement table held as data),
 `benches/` plain ngspice decks and the command benches (trim, tc, nominal, model), `vintor/` the
@@ -43,8 +74,8 @@ model's block benches and the model, the budget, mc-long, the datasheet), `tests
 its own inputs in `tests/cases/` and the planted faults in `tests/faults/`, `signoff/` the
 configurations, the locked limits, their shared leaf and bench files and the pending list,
 `runs/crossings/` the crossings scan, `runs/mc-long/` the long yield run's record, `docs/` the
-datasheet and its curves, the budget at tt, the review table, the crossings, the nominal's run,
-the design-failure notes and the layout pictures.
+datasheet and its curves, the budget at tt, the review table, the crossings, the noise steps,
+the supply paths, the nominal's run, the design-failure notes and the layout pictures.
 
 ## The drawn core
 
@@ -58,43 +89,10 @@ From `make signoff` (`signoff run` of each leaf's configuration), extracted:
 |---|---|---|---|
 | vintor_pnp | the kit's pnp_05v5_W3p40L3p40 cell 5x5: Q1 at the centre, the eight Q2 units around it, sixteen dummies in the ring | 35.5 x 35.5 um | dVEB / (VT ln 16) at the leg current densities, 1.000 to 1.035: 1.015 to 1.019 |
 | vintor_res | 130 res_high_po stripes (w 1.41, l 7.5) at a 1.89 um pitch, R1, R2 and R3 split mirror-symmetric about the centre, two dummies at each end | 248.3 x 23.3 um | R2/R3 at code 16, 6.761 to 6.789: 6.775 |
-| vintor_pair | 16 lvt fingers of 60/5 in ABBA ABBA ABBA ABBA in one n-well tied to the source, a held-off dummy at each end, a vss substrate tap | 104.6 x 68.6 um | offset on 30 mismatch samples, within +-1.5 mV: -0.47 to 0.77 mV (sigma 0.29 mV) |
+| vintor_pair | 16 lvt fingers of 100/5 in ABBA ABBA ABBA ABBA in one n-well tied to the source, a held-off dummy at each end, a vss substrate tap | 104.6 x 108.6 um | offset on 30 mismatch samples, within +-1.5 mV: -0.47 to 0.77 mV (sigma 0.29 mV) |
 
 Pictures (generated by layout/png.py, `make layout-png`): docs/layout_vintor_pnp.png,
 docs/layout_vintor_res.png, docs/layout_vintor_pair.png.
-
-## Results
-
-Every row of every configuration, each with its figure, bar, status, configuration, corner,
-source and the circuit's commit, is in **docs/datasheet.md**, which `make datasheet`
-(vintor/datasheet.py) writes from each configuration's report of a whole `make signoff` run, with
-its curves (Vout(T) at the corners, output noise density, PSRR against frequency, loop gain and
-phase, start-up from both ramps, trim transfer and Vout(T) of the model beside the circuit) and
-the layout pictures. CI rebuilds its table from its own whole run (`make datasheet-check`) and
-fails where a figure moved by more than 1%, so the table here cannot go stale; it is not copied
-into this file.
-
-Sources: the three drawn leaves (pnp array, resistor row, input pair) simulated on their
-extracted netlists, the undrawn blocks (amplifier around its pair, bias, start-up, trim
-switches, top-level wiring) on their schematics with estimated wire loads; signoff says "met on
-the schematic" while any block of a run is a schematic. Five locked corners (tt 1.8 V 27 C; ss
-1.62 V -40 C and 125 C with high R and C; ff 1.98 V -40 C and 125 C with low R and C), the five
-crossing corners of signoff/vintor_cross.toml, and fixed-seed mismatch where a row asks.
-
-Verdicts of the last whole run (`make signoff`): SIGNOFF PASS for vintor, vintor_pnp, vintor_res
-and vintor_pair; SIGNOFF OPEN for vintor_cross, whose one open row (the plan's 74 dB of amplifier
-gain at fs, 125 C: 70.6 dB, best of three recorded attempts 71.3 dB,
-docs/failures/stage1-cascode-bias-from-ground.md) stands in `signoff/pending` with its reason.
-The two stretch rows (20 ppm/C and 80 uVrms) are printed and gate nothing: 21.6 ppm/C at ss_cold
-and 101.8 uVrms at tt.
-
-Beside the rows, from the same run's logs: loop gain (t0_db) 72.9 dB at tt, 61.7 dB at ff_hot;
-stage-2 sink (isink_ua) 21.6 uA at tt, 15.8 uA at ss_hot; loop crossover 120 to 248 kHz;
-start-up release (hold bench, DC) 0.952 V at ss_cold, 0.935 V at ff_cold, 0.815 V at tt, 0.63 V
-hot, against a hold level v* of 0.57, 0.51, 0.43, 0.37 and 0.28 V (ss_cold, ff_cold, tt, ss_hot,
-ff_hot); on a 1 us ramp the kick lets go at 1.04 V at ss_cold (startup bench); trim range at tt
-(psrr bench's operating point) 1.1474 V at code 0 and 1.3042 V at code 31, -80.1 and +76.7 mV
-from nominal.
 
 ## The model
 

@@ -30,33 +30,33 @@ and decks as signoff/vintor.toml (signoff/vintor.library.toml, signoff/vintor.be
 
 ## The last scan
 
-After the repairs of the drawn-core round (docs/review.md, C1 to C4; docs/failures/), run again
-on the circuit of the model's landing (its benches now with ammeters on the emitters and the
-psrr and loop decks writing their curves): only the settling time moved, by 0.1 us in two
-cases, and no case missed anything new. Each cell is the
-worst figure of the case over its ramps, loads and codes (Vout: both ends); a star marks a miss
-of the specification's limit or of the project's row (residual in nA). Source: schematic of the
-undrawn blocks with the extracted pnp array, resistor row and input pair.
+Run on the circuit of the output's edges and low noise (the start-up whose kick is bounded by a
+bias, the supply-path repairs, the input pair at W = 100 um, the tail at 300/2, the Miller
+capacitor at 45 pF, the stage-1 mirror at 256/1), the start-up now at codes 0, 16 and 31 on
+both ramps. Each cell is the worst figure of the case over its ramps, loads and codes (Vout:
+both ends, over the codes); a star marks a miss of the specification's limit or of the
+project's row (residual in nA). Source: schematic of the undrawn blocks with the extracted pnp
+array, resistor row and input pair.
 
 <!-- table: runs/crossings/summary.py -->
-| case | Vout V | settle us | residual nA | a0 dB | pm deg | tail Vsd V | pair Vsd V | PSRR dB | noise uVrms | release V | hold margin V | Ron/seg |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff, R C high, -40 C, 1.98 V | 1.2229 | 4.8 | 0.30 | 92.4 | 72.8 | 0.657 | 0.170 | 88.9 | 107.3 | 0.935 | 0.394 | 0.023 |
-| ff, R C high, 125 C, 1.98 V | 1.2219 | 7.5 | 0.94 | 78.0 | 68.5 | 1.249 | 0.215 | 98.3 | 120.0 | 0.627 | 0.331 | 0.029 |
-| ff, R C low, -40 C, 1.62 V | 1.2231 | 3.3 | 0.12 | 92.3 | 69.4 | 0.290 | 0.181 | 84.3 | 98.5 | 0.875 | 0.353 | 0.031 |
-| ff, R C low, 125 C, 1.62 V | 1.2240 | 8.1 | 0.54 | 79.1 | 65.4 | 0.876 | 0.230 | 70.5 | 111.5 | 0.559 | 0.271 | 0.038 |
-| fs, -40 C, 1.62 V | 1.2245 | 4.7 | 0.07 | 90.3 | 70.5 | 0.356 | 0.176 | 85.5 | 86.7 | 0.989 | 0.427 | 0.026 |
-| fs, -40 C, 1.98 V | 1.2245 | 3.8 | 0.19 | 92.9 | 71.4 | 0.711 | 0.182 | 87.0 | 85.0 | 1.046 | 0.508 | 0.026 |
-| fs, 125 C, 1.62 V | 1.2244 | 6.6 | 0.43 | 70.6 * | 67.2 | 0.945 | 0.217 | 57.8 | 107.5 | 0.672 | 0.302 | 0.032 |
-| fs, 125 C, 1.98 V | 1.2245 | 5.8 | 0.71 | 71.0 * | 68.4 | 1.300 | 0.220 | 73.0 | 106.0 | 0.738 | 0.380 | 0.032 |
-| sf, -40 C, 1.62 V | 1.2218 | 3.6 | 0.12 | 91.4 | 69.4 | 0.083 | 0.165 | 60.8 | 126.1 | 0.837 | 0.295 | 0.038 |
-| sf, -40 C, 1.98 V | 1.2217 | 3.3 | 0.31 | 93.9 | 71.5 | 0.435 | 0.168 | 87.0 | 124.4 | 0.902 | 0.368 | 0.038 |
-| sf, 125 C, 1.62 V | 1.2220 | 11.4 | 0.51 | 79.1 | 66.0 | 0.668 | 0.213 | 88.0 | 130.9 | 0.513 | 0.229 | 0.040 |
-| sf, 125 C, 1.98 V | 1.2220 | 8.1 | 0.91 | 81.0 | 66.8 | 1.024 | 0.217 | 87.3 | 129.9 | 0.587 | 0.315 | 0.040 |
-| ss, R C high, -40 C, 1.98 V | 1.2247 | 4.5 | 0.20 | 92.3 | 72.6 | 0.493 | 0.163 | 87.2 | 93.7 | 1.014 | 0.468 | 0.031 |
-| ss, R C high, 125 C, 1.98 V | 1.2240 | 7.9 | 0.69 | 86.2 | 69.2 | 1.083 | 0.212 | 97.5 | 110.8 | 0.697 | 0.343 | 0.034 |
-| ss, R C low, -40 C, 1.62 V | 1.2251 | 2.2 | 0.07 | 92.3 | 69.0 | 0.126 | 0.174 | 71.7 | 86.3 | 0.952 | 0.422 | 0.041 |
-| ss, R C low, 125 C, 1.62 V | 1.2263 | 7.8 | 0.40 | 86.8 | 65.9 | 0.711 | 0.227 | 94.9 | 103.1 | 0.625 | 0.283 | 0.046 |
+| case | Vout V | settle us | peak mV | residual nA | a0 dB | pm deg | gm dB | tail Vsd V | pair Vsd V | PSRR dB | PSRR 100k dB | PSRR 1M dB | noise uVrms | release V | hold margin V | Ron/seg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff, R C high, -40 C, 1.98 V | 1.1604 to 1.2828 | 46.6 | 7.3 | 0.00 | 90.4 | 85.3 | 29.0 | 0.692 | 0.180 | 102.2 | 50.8 | 39.0 | 87.0 | 0.935 | 0.323 | 0.023 |
+| ff, R C high, 125 C, 1.98 V | 1.1147 to 1.3246 | 43.4 | 27.3 | 0.13 | 77.7 | 82.3 | 23.8 | 1.282 | 0.217 | 92.8 | 46.3 | 35.4 | 88.3 | 0.913 | 0.508 | 0.029 |
+| ff, R C low, -40 C, 1.62 V | 1.1609 to 1.2826 | 30.9 | 17.4 | 0.00 | 92.1 | 85.0 | 27.9 | 0.320 | 0.194 | 96.1 | 48.8 | 39.8 | 83.7 | 0.919 | 0.323 | 0.031 |
+| ff, R C low, 125 C, 1.62 V | 1.1172 to 1.3262 | 28.6 | 19.6 | 0.13 | 78.7 | 82.2 | 23.8 | 0.906 | 0.234 | 71.3 | 41.2 | 34.6 | 87.1 | 0.929 | 0.547 | 0.038 |
+| fs, -40 C, 1.62 V | 1.1621 to 1.2844 | 41.1 | 47.8 | 0.00 | 89.8 | 84.3 | 27.4 | 0.389 | 0.191 | 105.5 | 47.0 | 37.7 | 66.4 | 0.987 | 0.363 | 0.026 |
+| fs, -40 C, 1.98 V | 1.1621 to 1.2844 | 35.8 | 45.4 | 0.00 | 90.6 | 84.7 | 27.5 | 0.747 | 0.194 | 102.7 | 49.7 | 38.5 | 66.2 | 1.045 | 0.429 | 0.026 |
+| fs, 125 C, 1.62 V | 1.1175 to 1.3273 | 37.2 | 30.5 | 0.10 | 66.9 * | 81.3 | 22.7 | 0.976 | 0.212 | 58.7 | 40.5 | 33.4 | 76.6 | 0.979 | 0.484 | 0.032 |
+| fs, 125 C, 1.98 V | 1.1176 to 1.3274 | 33.4 | 34.6 | 0.10 | 67.0 * | 81.8 | 22.9 | 1.335 | 0.212 | 74.4 | 45.2 | 35.0 | 76.0 | 1.039 | 0.564 | 0.032 |
+| sf, -40 C, 1.62 V | 1.1601 to 1.2806 | 36.2 | 0.0 | 0.00 | 92.1 | 85.4 | 29.3 | 0.105 | 0.172 | 73.3 | 44.0 | 35.3 | 108.8 | 0.901 | 0.305 | 0.038 |
+| sf, -40 C, 1.98 V | 1.1601 to 1.2806 | 31.1 | 0.1 | 0.00 | 92.9 | 85.8 | 28.8 | 0.463 | 0.173 | 101.0 | 51.9 | 42.0 | 108.9 | 0.939 | 0.343 | 0.038 |
+| sf, 125 C, 1.62 V | 1.1160 to 1.3233 | 33.8 | 18.5 | 0.14 | 80.8 | 82.6 | 25.0 | 0.691 | 0.215 | 95.6 | 42.1 | 35.7 | 105.4 | 0.909 | 0.527 | 0.040 |
+| sf, 125 C, 1.98 V | 1.1160 to 1.3233 | 29.6 | 21.3 | 0.14 | 81.5 | 82.9 | 25.1 | 1.050 | 0.217 | 106.1 | 48.0 | 37.3 | 105.2 | 0.965 | 0.595 | 0.040 |
+| ss, R C high, -40 C, 1.98 V | 1.1626 to 1.2841 | 39.7 | 0.1 | 0.00 | 90.7 | 85.0 | 29.3 | 0.523 | 0.170 | 105.0 | 49.9 | 39.5 | 73.7 | 1.013 | 0.393 | 0.031 |
+| ss, R C high, 125 C, 1.98 V | 1.1173 to 1.3261 | 38.2 | 35.3 | 0.11 | 85.0 | 82.0 | 24.2 | 1.112 | 0.213 | 98.5 | 45.5 | 35.7 | 79.4 | 1.027 | 0.552 | 0.034 |
+| ss, R C low, -40 C, 1.62 V | 1.1635 to 1.2840 | 26.6 | 0.0 | 0.00 | 92.4 | 84.7 | 28.4 | 0.152 | 0.183 | 82.8 | 50.0 | 38.7 | 71.5 | 1.017 | 0.417 | 0.041 |
+| ss, R C low, 125 C, 1.62 V | 1.1203 to 1.3278 | 25.2 | 24.9 | 0.11 | 86.8 | 81.8 | 24.5 | 0.737 | 0.230 | 94.9 | 40.7 | 35.1 | 79.2 | 1.045 | 0.601 | 0.046 |
 <!-- end of table -->
 
 ## What missed, and where it stands
@@ -81,12 +81,18 @@ sf_cold_low, fs_cold_high, ss_rlow_hot) with the rows they missed at the specifi
 0.15 V), release_max and trimsw_ron; the fault tests/faults/vcp_from_ground.patch must fail its
 pair_vsd row.
 
-Noticed and left as they are: noise is highest at sf (124 to 131 uVrms, against 95 to 112 at
-the locked corners), under the specification's 150 uVrms but at the plan's 130 uVrms target for
-the worst corner at sf, 125 C; the tail's Vsd was not its cause (it has 0.67 V at sf, 125 C).
-On a 1 us ramp the kick lets go at up to 1.15 V (fs, -40 C, 1.98 V), above the DC level that
-the window rows hold: the sense node lags the fast ramp (as at the locked corners). The row
-release_ss_cold, set for ss_cold at its own -40 C and 1.62 V, is judged by `signoff sim` at
-every case of the scan's runs on signoff/vintor.toml's ss_cold and ff_cold corners, at other
-supplies and temperatures, and missed there (the hold runs' exit 1 in runs/crossings/hold.log);
-those verdicts are not findings.
+Noticed and left as they are: noise is highest at sf, -40 C (108.9 uVrms) and sf, 125 C
+(105.4), under the project's 120 uVrms (docs/noise.md). The PSRR at 100 kHz has less than 1 dB
+over its 40 dB bar at fs, 125 C, 1.62 V (40.5 dB) and ss with R and C low, 125 C, 1.62 V
+(40.7 dB), both at code 31: above the crossover the off trim switches and the stage-2 source's
+drain reach vout through the Miller capacitor's integration, and 45 pF is what the settling
+leaves. The settling has 3.4 us under its 50 us bar at ff with R and C high, -40 C, 1.98 V
+(46.6 us). On a 1 us ramp the kick lets go at up to 1.08 V at the hot cases (fs, 125 C, 1.98 V and ss
+with R and C low, 125 C, 1.62 V: the sense lags the fast rise), above the DC level that the
+window rows hold; Vout does not pass its final value on those ramps. The row function_tt
+(the nominal's window, 1.18 to 1.26 V) is judged by `signoff sim` at codes 0 and 31 too in the
+start-up runs on signoff/vintor.toml's corners, where the trim sets Vout outside that window by
+design (the startup runs' exit 1); those verdicts are not findings either. The row release_ss_cold, set for ss_cold at its own -40 C and
+1.62 V, is judged by `signoff sim` at every case of the scan's runs on signoff/vintor.toml's
+ss_cold and ff_cold corners, at other supplies and temperatures, and missed there (the hold
+runs' exit 1 in runs/crossings/hold.log); those verdicts are not findings.

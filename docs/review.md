@@ -4,10 +4,12 @@ The findings are those of the design review of the plan (Vintor design review of
 to R9; the case of the second review of the plan (Cases from a second review of the plan), S1;
 the review of the built circuit (Vintor design review of the plan, Review of the built circuit),
 C1 to C4; and the review of the drawn-core and model plan (same document, Review of the
-drawn-core and model plan), D1 to D5. Status is as of the last whole runs, `make signoff`
-(`signoff run` on every configuration in signoff/), with the three drawn leaves extracted and
-the other blocks on their schematics; "listed" means the item stands in signoff/pending with
-its reason.
+drawn-core and model plan), D1 to D5; the review of the drawn core and the whole circuit (same
+document), E1 to E8; and the review of the plan for the output's edges, low noise and the whole
+macro (same document), F1 to F5. The status of R1 to D5 is as of the whole runs of their own
+landings; that of E1 to F5 is as of the runs each row names, on this circuit, with the three
+drawn leaves extracted and the other blocks on their schematics. "Listed" means the item
+stands in signoff/pending with its reason.
 
 | id | finding | test or run that guards it | status |
 |---|---|---|---|
@@ -30,3 +32,36 @@ its reason.
 | D3 | The model's checks could be built so that they cannot fail | the pnp bench forces 1 to 16 uA from its own sources (never the circuit's leg currents); the model solves I1 and I2 itself and prints them beside the circuit's ammeters (`legs:` lines of the model bench); tests/test_model.py: R3 +5% with the circuit's Vout(T) kept gives vout_err_mv above 2 mV; mc-long at tt, ss_cold and ff_hot with the whole amplifier's offset (row amp_offset, 30 samples), the pnp's dVEB (pnp_match_mc) and the resistor units (res_match_mc), the supply term, a 99.9% bar on each yield; tests/test_mclong.py: sigmas with a known 2% failure rate must exit non-zero; the second circuit fault tests/faults/trimsw_bit3_narrow.patch in an undrawn block (trim switches), caught by trimsw_ron | met: I1, I2 of the model within 0.001 uA of the circuit's at tt; the R3 test gives 33 mV; the 2% case (only the offset drawn, sigma 1.37 mV: the trimmed TC passes 60 ppm/C beyond +3.07 and -3.35 mV) exits 1 with 1.96% of 20,000 samples failing; the fault is caught and moves the model's figures (at tt on a copy: trim code 16 to 15, model box TC 19.0 to 28.4 ppm/C, switch term 2.82 to 2.42 mV); each new mismatch row fails its slip (scratch copies, signoff/vintor.toml, vintor_pnp.toml, vintor_res.toml); mc-long record: runs/mc-long/record.md |
 | D4 | The crossing rows miss two of C1's symptoms; only the top configuration had the layouts | the project's rows a0_db (every corner) and tail_vsd (ss_cold, sf cold crossing) in signoff/vintor.toml and signoff/vintor_cross.toml; both include signoff/vintor.library.toml with the three layouts; the vcp fault fails in the crossing file | rows in both; both simulate the extracted leaves; tail_vsd met (0.139 V, 0.083 V); a0_db met at the five corners, missed at fs, 125 C (listed) |
 | D5 | The datasheet could print whichever run was last | `make datasheet` (vintor/datasheet.py) builds docs/datasheet.md from each configuration's report.json of a whole run and refuses a missing, PARTIAL or cut report and a missing locked row; each figure is stamped with its configuration, corner, source and the circuit's commit; CI runs `make datasheet-check` after its whole run and fails on a figure moved by more than 1%, a row in one table only, or a changed status or source; tests/test_datasheet.py on the project's own cases (a PARTIAL report, a missing report, a missing locked row, a figure moved by 2% and by 0.5%, a garbled curve file) | met: docs/datasheet.md from the whole runs of this landing; the tests pass |
+| E1 | The noisiest case is held by no row: at sf the substrate pnp's beta falls and its base-current flicker grows | the project's row noise_corners (at most 120 uVrms) at the five corners of signoff/vintor.toml, the five of signoff/vintor_cross.toml and the sf, 125 C, 1.62 V corner of signoff/vintor_edges.toml (kind models, with the model bench, so that `make budget CONFIG=signoff/vintor_edges.toml CORNER=sf_hot_low` gives the split there); the crossings scan's noise bench at the 16 crossings | met: 105.4 uVrms at sf, 125 C, 1.62 V (was 130.9), 108.9 at worst over the crossings (sf, -40 C, 1.98 V), 73.8 to 86.8 at the five corners (noise deck, schematic; docs/noise.md); the split at that corner in docs/noise.md |
+| E2 | The extraction is capacitance only, so wiring resistance that sets Vout and TC is invisible | the whole macro (architecture, Whole macro): a test that reads the built GDS and sums each critical path's squares and cuts | not built: the whole macro's issue; listed in signoff/pending |
+| E3 | Supply rejection collapses above a few kHz | the project's rows psrr_100k (at least 40 dB) and psrr_1m (at least 30 dB) at codes 0, 16 and 31 in signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's psrr bench at the 16 crossings; the psrr_paths command bench (`make psrr-paths`), whose shares are below and in docs/supply-paths.md; a planted fault is not yet made for these rows | met: at least 40.5 dB at 100 kHz (fs, 125 C, 1.62 V, code 31) and 33.4 dB at 1 MHz over the crossings, 41.1 and 34.4 dB at the five corners (ss_hot, code 31; psrr bench, schematic); the plan's 46 and 34 dB targets are missed at several hot, low-supply cases at 100 kHz |
+| E4 | The gain margin is thin and nothing prints it | the loop bench prints gm_db; the project's row gm_db (at least 10 dB, 10 and 50 pF) at every corner of signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's loop bench | met: 22.7 dB at worst over the corners and crossings (fs, 125 C, 1.62 V, 50 pF; loop bench, schematic); plan target 12 dB met |
+| E5 | The mirror's degeneration adds as much noise as it removes | the noise split of `make budget` (amplifier white and flicker, beside the noise deck's total); the noise rows | open as a lever: the mirror was not taken as a noise lever (F1); its share falls with the lower crossover (amplifier white 44.6 uVrms at tt in the model, plan 35); the mirror is now 256/1 for the supply rejection (docs/failures/psrr-100k-sf-cold-tail.md), its flicker with it (amplifier flicker 9.5 uVrms, plan 10) |
+| E6 | Vout overshoots almost to the supply at power-up | the project's rows vout_peak (at most 60 mV; the startup bench's vout_peak_mv, both ramps, codes 0, 16 and 31) in signoff/vintor.toml and signoff/vintor_cross.toml, and vout_peak_mc (20 mismatch samples at ss_cold and ff_cold, both ramps); the crossings scan's startup bench at codes 0, 16 and 31; the planted fault tests/faults/startup_vout_kick_by_vdd.patch (a kick into vout sized by vdd), which must fail vout_peak | met: at most 44.6 mV at the five corners (tt, 1 ms ramp), 47.8 mV over the crossings (fs, -40 C, 1.62 V, code 31, 1 ms ramp), 2.3 mV on the mismatch samples (startup bench, schematic; was 657 mV); the fault gives 202.7 mV at ff_hot, code 0 (a scratch copy with the patch); plan target 30 mV missed on the 1 ms ramps |
+| E7 | The model's long yield run is narrower than the circuit | mc-long draws the amplifier's offset and its drift from the amp_vin samples at -40, 27 and 125 C; its record (runs/mc-long/record.md) shows the model's trimmed-TC spread beside the tc bench's 30 samples; tests/test_mclong.py: a known drift of 2 uV/C must widen the spread, sigmas without the drift are refused; row model_match at tt, ss_cold and ff_hot | see the record: runs/mc-long/record.md; the tests pass |
+| E8 | The README gives no table of results | the README opens with what the IP is, its block diagram and a short table of the specification's rows, written by vintor/datasheet.py (`make datasheet`) between two marker lines and compared by `make datasheet-check` in CI; tests/test_datasheet.py (a README without its markers, a table moved) | met: README.md |
+| F1 | The mirror lever spends stage-1 headroom that is already gone | pair_vsd and a0_db at the corners and crossings; psrr at fs, 125 C, code 31; the noise split of `make budget` | the mirror lever was not taken; no folded stage 1; a0_db at fs, 125 C 66.9 dB stands listed (the pair at W = 100 um and the tail at L = 2 took about 3.5 dB of it, recorded as further attempts in signoff/pending); pair_vsd at least 0.168 V; psrr at fs, 125 C, 1.62 V, code 31 58.7 dB at DC |
+| F2 | The stage-2 sink has no current to give to the pair | gm_db at every corner and crossing; psrr_1m; iq | the pair's current was not raised (the crossover was set by Cc alone); gm_db at least 22.7 dB, psrr_1m at least 33.4 dB; iq in the datasheet |
+| F3 | The trim switches' gates couple vdd into vout | psrr_100k and psrr_1m at code 31; the psrr_paths bench's shares (below) | met: the gate buffers fed from vdd through about 1 Mohm with 1 pF, at L = 1 um; the trim gates' path at ss_hot, code 31 from 52.1 to 59.6 dB at 100 kHz and 32.0 to 58.6 dB at 1 MHz (psrr_paths bench; docs/supply-paths.md) |
+| F4 | The kick that causes the overshoot is sized by vdd, and vout_peak was to run at one code | vout_peak at every corner, both ramps, codes 0, 16, 31 and the cold mismatch samples (E6); the release rows release_max, release_ss_cold and hold_margin | met: the kick's currents set by a kit resistor into an nfet diode, into pbias (1.5 times) and through a pfet mirror into node a, none into vout; the push into a lasts until the kick lets go, not to 0.65 V (docs/failures/startup-a-push-stop-cold.md); release 0.959 to 0.987 V at the five corners (hold bench), hold margin at least 0.34 V |
+| F5 | A flat macro extraction cannot carry the rows that reach inside | a project row holding the macro against the assembly at tt | not built: the whole macro's issue; listed in signoff/pending |
+
+## Supply paths: each path's share (E3, F3)
+
+The psrr_paths bench (`make psrr-paths`, docs/supply-paths.md) at ss_hot, code 31, the worst of
+the five corners, before and after each repair (Miller capacitor 60 pF in these runs), as the
+PSRR that path alone would give, 100 kHz / 1 MHz, dB:
+
+| path | before | bias cell repaired | stage-2 source cascoded | trim gates repaired |
+|---|---|---|---|---|
+| bias cell (pbias against vdd) | 36.1 / 27.5 | 47.3 / 35.0 | 52.3 / 39.6 | 52.3 / 39.6 |
+| stage-2 source, drain | 38.1 / 31.4 | 36.0 / 31.5 | 43.9 / 42.1 | 43.9 / 42.1 |
+| tail | 57.5 / 51.8 | 58.3 / 59.8 | 58.0 / 54.4 | 58.0 / 54.4 |
+| cascode bias | 73.2 / 65.7 | 73.4 / 67.8 | 68.4 / 66.9 | 68.4 / 66.9 |
+| trim gates | 52.1 / 32.0 | 49.2 / 30.2 | 53.0 / 33.0 | 59.6 / 58.6 |
+| start-up | 85.1 / 67.6 | 83.2 / 64.8 | 87.4 / 67.5 | 87.4 / 67.5 |
+| whole circuit | 31.2 / 20.8 | 34.3 / 23.4 | 42.2 / 28.7 | 42.2 / 34.6 |
+
+At the sf, -40 C, 1.62 V crossing the tail's path was the largest share (35.0 / 32.8 dB alone at
+code 31 with the 45 pF Miller capacitor and the 512/2 mirror, part +1.28 of the whole at
+100 kHz), mended by the mirror's pole (docs/failures/psrr-100k-sf-cold-tail.md).

@@ -213,14 +213,20 @@ On the base the bias cell's path had the opposite sign to the tail's (its part o
 100 kHz -1.06 against +2.44 at code 16) and hid half of it. The tail sits at 0.081 V there,
 where its output conductance is some thirty times that at tt; docs/failures/
 psrr-100k-sf-cold-tail.md gives the cause and what was tried. The rows psrr_100k and psrr_1m
-miss at this corner of signoff/vintor_cross.toml (sf_cold_low).
+missed at this corner of signoff/vintor_cross.toml (sf_cold_low) on this branch.
+
+Since (docs/failures/psrr-100k-sf-cold-tail.md): the pair at W = 100 um and the tail at 300/2
+gave 40.7 / 32.8 dB at code 31 with the 60 pF Miller capacitor; the Miller capacitor then went
+to 45 pF for the settling (37.2 / 31.1 dB, the tail's path alone 35.0 / 32.8 dB), and the
+stage-1 mirror to 256/1, whose pole at d1 is four times higher: 44.0 / 35.3 dB at code 31 (psrr
+bench; crossings scan, docs/crossings.md).
 
 ## Area
 
 MIM added: 5 pF from pbias to vdd (bias cell, 50 um square, 2,500 um^2), 4.9 pF from the
 stage-2 cascode's gate to vdd (two layers stacked, 35 um square, 1,225 um^2), 1 pF on the trim
 buffers' supply (22.4 um square, 500 um^2): 4,225 um^2 of the macro beside the Miller
-capacitor's 14,800 um^2. Resistors added: 1 Mohm for the trim buffers (10 units of w 0.35,
+capacitor's 14,800 um^2 (11,100 um^2 since it went to 45 pF). Resistors added: 1 Mohm for the trim buffers (10 units of w 0.35,
 l 100) and 0.5 Mohm for the cascode's gate (5 units); devices: the stage-2 cascode (600/1, in
 its own n-well), two bias cascodes, a 8/1 sink.
 
