@@ -89,6 +89,17 @@ def integrate_noise(freq, psd_v2_per_hz, f1, f2):
     return math.sqrt(power)
 
 
+def _record(who, t, v):
+    """t and v as finite 1-D arrays of two or more equal samples, t not decreasing."""
+    t = _finite_1d("t", t)
+    v = _finite_1d("v", v)
+    if t.size != v.size or t.size < 2:
+        raise SimError(f"{who}: need two or more samples, got {t.size} and {v.size}")
+    if not np.all(np.diff(t) >= 0):
+        raise SimError(f"{who}: time is not increasing")
+    return t, v
+
+
 def settling_time(t, v, t0, tol_rel, hold_frac=0.1):
     """Time after t0 until v stays within +-tol_rel of its final value (the last sample).
 
@@ -97,12 +108,7 @@ def settling_time(t, v, t0, tol_rel, hold_frac=0.1):
     hold_frac of the record after t0 (it has not settled inside the record), when t0 is outside
     the record, or when the final value is zero.
     """
-    t = _finite_1d("t", t)
-    v = _finite_1d("v", v)
-    if t.size != v.size or t.size < 2:
-        raise SimError(f"settling_time: need two or more samples, got {t.size} and {v.size}")
-    if not np.all(np.diff(t) >= 0):
-        raise SimError("settling_time: time is not increasing")
+    t, v = _record("settling_time", t, v)
     if not t[0] <= t0 < t[-1]:
         raise SimError(f"settling_time: t0 = {t0} outside the record {t[0]}..{t[-1]}")
     if not 0 < tol_rel < 1:
@@ -133,10 +139,5 @@ def peak_over_final(t, v):
     final value gives 0. Raises SimError on fewer than two samples, unequal lengths, a
     non-finite value, or a time scale that is not increasing.
     """
-    t = _finite_1d("t", t)
-    v = _finite_1d("v", v)
-    if t.size != v.size or t.size < 2:
-        raise SimError(f"peak_over_final: need two or more samples, got {t.size} and {v.size}")
-    if not np.all(np.diff(t) >= 0):
-        raise SimError("peak_over_final: time is not increasing")
+    t, v = _record("peak_over_final", t, v)
     return float(v.max() - v[-1])

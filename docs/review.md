@@ -37,8 +37,8 @@ stands in signoff/pending with its reason.
 | E3 | Supply rejection collapses above a few kHz | the project's rows psrr_100k (at least 40 dB) and psrr_1m (at least 30 dB) at codes 0, 16 and 31 in signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's psrr bench at the 16 crossings; the psrr_paths command bench (`make psrr-paths`), whose shares are below and in docs/supply-paths.md; a planted fault is not yet made for these rows | met: at least 40.5 dB at 100 kHz (fs, 125 C, 1.62 V, code 31) and 33.4 dB at 1 MHz over the crossings, 41.1 and 34.4 dB at the five corners (ss_hot, code 31; psrr bench, schematic); the plan's 46 and 34 dB targets are missed at several hot, low-supply cases at 100 kHz |
 | E4 | The gain margin is thin and nothing prints it | the loop bench prints gm_db; the project's row gm_db (at least 10 dB, 10 and 50 pF) at every corner of signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's loop bench | met: 22.7 dB at worst over the corners and crossings (fs, 125 C, 1.62 V, 50 pF; loop bench, schematic); plan target 12 dB met |
 | E5 | The mirror's degeneration adds as much noise as it removes | the noise split of `make budget` (amplifier white and flicker, beside the noise deck's total); the noise rows | open as a lever: the mirror was not taken as a noise lever (F1); its share falls with the lower crossover (amplifier white 44.6 uVrms at tt in the model, plan 35); the mirror is now 256/1 for the supply rejection (docs/failures/psrr-100k-sf-cold-tail.md), its flicker with it (amplifier flicker 9.5 uVrms, plan 10) |
-| E6 | Vout overshoots almost to the supply at power-up | the project's rows vout_peak (at most 60 mV; the startup bench's vout_peak_mv, both ramps, codes 0, 16 and 31) in signoff/vintor.toml and signoff/vintor_cross.toml, and vout_peak_mc (20 mismatch samples at ss_cold and ff_cold, both ramps); the crossings scan's startup bench at codes 0, 16 and 31; the planted fault tests/faults/startup_vout_kick_by_vdd.patch (a kick into vout sized by vdd), which must fail vout_peak | met: at most 44.6 mV at the five corners (tt, 1 ms ramp), 47.8 mV over the crossings (fs, -40 C, 1.62 V, code 31, 1 ms ramp), 2.3 mV on the mismatch samples (startup bench, schematic; was 657 mV); the fault gives 202.7 mV at ff_hot, code 0 (a scratch copy with the patch); plan target 30 mV missed on the 1 ms ramps |
-| E7 | The model's long yield run is narrower than the circuit | mc-long draws the amplifier's offset and its drift from the amp_vin samples at -40, 27 and 125 C; its record (runs/mc-long/record.md) shows the model's trimmed-TC spread beside the tc bench's 30 samples; tests/test_mclong.py: a known drift of 2 uV/C must widen the spread, sigmas without the drift are refused; row model_match at tt, ss_cold and ff_hot | see the record: runs/mc-long/record.md; the tests pass |
+| E6 | Vout overshoots almost to the supply at power-up | the project's rows vout_peak (at most 60 mV; the startup bench's vout_peak_mv, both ramps, codes 0, 16 and 31) in signoff/vintor.toml and signoff/vintor_cross.toml, and vout_peak_mc (20 mismatch samples at ss_cold and ff_cold, both ramps); the crossings scan's startup bench at codes 0, 16 and 31; the planted fault tests/faults/startup_vout_kick_by_vdd.patch (a kick into vout sized by vdd), which must fail vout_peak | met: at most 44.6 mV at the five corners (tt, 1 ms ramp), 47.8 mV over the crossings (fs, -40 C, 1.62 V, code 31, 1 ms ramp), 2.3 mV on the mismatch samples (startup bench, schematic; was 657 mV); the fault is caught: 195.9 mV at ff_hot, code 0 (signoff run's faults check); plan target 30 mV missed on the 1 ms ramps |
+| E7 | The model's long yield run is narrower than the circuit | mc-long draws the amplifier's offset and its drift from the amp_vin samples at -40, 27 and 125 C; its record (runs/mc-long/record.md) shows the model's trimmed-TC spread beside the tc bench's 30 samples; tests/test_mclong.py: a known drift of 2 uV/C must widen the spread, sigmas without the drift are refused; row model_match at tt, ss_cold and ff_hot | drift drawn, spread still narrower: the record (runs/mc-long/record.md, 10,000 samples a corner, PASS) gives the model's trimmed TC at tt mean 22.1, sigma 2.8, max 37.3 ppm/C against the tc bench's 30 samples' 25.0, 5.5 and 40.1 ppm/C (schematic, drawn leaves extracted); the drift drawn is 0.27 uV/C (one sigma) from the amp_vin samples; what else spreads the circuit's TC (the mirror's and the bias's mismatch over temperature beyond a linear drift, the switches) is not yet in the model: open, noted for the model's next round; the tests pass |
 | E8 | The README gives no table of results | the README opens with what the IP is, its block diagram and a short table of the specification's rows, written by vintor/datasheet.py (`make datasheet`) between two marker lines and compared by `make datasheet-check` in CI; tests/test_datasheet.py (a README without its markers, a table moved) | met: README.md |
 | F1 | The mirror lever spends stage-1 headroom that is already gone | pair_vsd and a0_db at the corners and crossings; psrr at fs, 125 C, code 31; the noise split of `make budget` | the mirror lever was not taken; no folded stage 1; a0_db at fs, 125 C 66.9 dB stands listed (the pair at W = 100 um and the tail at L = 2 took about 3.5 dB of it, recorded as further attempts in signoff/pending); pair_vsd at least 0.168 V; psrr at fs, 125 C, 1.62 V, code 31 58.7 dB at DC |
 | F2 | The stage-2 sink has no current to give to the pair | gm_db at every corner and crossing; psrr_1m; iq | the pair's current was not raised (the crossover was set by Cc alone); gm_db at least 22.7 dB, psrr_1m at least 33.4 dB; iq in the datasheet |
