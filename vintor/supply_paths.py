@@ -121,6 +121,11 @@ def element(line):
         tokens[count + 2:]
 
 
+def _moved(nodes, port):
+    """The nodes with the supply net replaced by port."""
+    return [port if n == SUPPLY else n for n in nodes]
+
+
 def _join(name, nodes, model, params):
     return " ".join([name] + list(nodes) + ([model] if model else []) + list(params))
 
@@ -155,12 +160,11 @@ def split_amplifier(text):
         if _holds_bias(name, nodes, model):
             # a capacitor or resistor between pbias and vdd holds pbias to the bias cell's
             # supply: it moves with the bias cell's path
-            out.append(_join(name, [REF_PORT if n == SUPPLY else n for n in nodes], model,
-                             params))
+            out.append(_join(name, _moved(nodes, REF_PORT), model, params))
             continue
         path = GROUPS.get(name, name)
         port = f"{SUPPLY}_{path}"
-        new = [port if n == SUPPLY else n for n in nodes]
+        new = _moved(nodes, port)
         if MOS_MODEL.match(model) or name[0].lower() == "m":
             gate = nodes[1]
             if gate == BIAS_NET and SUPPLY in (nodes[2], nodes[3]):
@@ -213,8 +217,7 @@ def split_top(top_text, ea_text):
             continue
         name, nodes, model, params = parsed
         if _holds_bias(name, nodes, model):
-            out.append(_join(name, [bias_port if n == SUPPLY else n for n in nodes], model,
-                             params))
+            out.append(_join(name, _moved(nodes, bias_port), model, params))
             continue
         if model.lower() == EA_CELL:
             if len(nodes) != len(ea_own_ports):
@@ -235,7 +238,7 @@ def split_top(top_text, ea_text):
             out.append(_join(name, conn, EA_COPY, params))
         else:
             port = f"{SUPPLY}_{name}"
-            out.append(_join(name, [port if n == SUPPLY else n for n in nodes], model, params))
+            out.append(_join(name, _moved(nodes, port), model, params))
             paths.append(_path(name, port))
     new_ports = [p for p in ports if p != SUPPLY] + [p[1] for p in paths]
     lines = [f".subckt {TOP_COPY} " + " ".join(new_ports)] + out + [f".ends {TOP_COPY}"]
