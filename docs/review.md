@@ -34,8 +34,8 @@ stands in signoff/pending with its reason.
 | D5 | The datasheet could print whichever run was last | `make datasheet` (vintor/datasheet.py) builds docs/datasheet.md from each configuration's report.json of a whole run and refuses a missing, PARTIAL or cut report and a missing locked row; each figure is stamped with its configuration, corner, source and the circuit's commit; CI runs `make datasheet-check` after its whole run and fails on a figure moved by more than 1%, a row in one table only, or a changed status or source; tests/test_datasheet.py on the project's own cases (a PARTIAL report, a missing report, a missing locked row, a figure moved by 2% and by 0.5%, a garbled curve file) | met: docs/datasheet.md from the whole runs of this landing; the tests pass |
 | E1 | The noisiest case is held by no row: at sf the substrate pnp's beta falls and its base-current flicker grows | the project's row noise_corners (at most 120 uVrms) at the five corners of signoff/vintor.toml, the five of signoff/vintor_cross.toml and the sf, 125 C, 1.62 V corner of signoff/vintor_edges.toml (kind models, with the model bench, so that `make budget CONFIG=signoff/vintor_edges.toml CORNER=sf_hot_low` gives the split there); the crossings scan's noise bench at the 16 crossings | met: 105.4 uVrms at sf, 125 C, 1.62 V (was 130.9), 108.9 at worst over the crossings (sf, -40 C, 1.98 V), 73.8 to 86.8 at the five corners (noise deck, schematic; docs/noise.md); the split at that corner in docs/noise.md |
 | E2 | The extraction is capacitance only, so wiring resistance that sets Vout and TC is invisible | the whole macro (architecture, Whole macro): a test that reads the built GDS and sums each critical path's squares and cuts | not built: the whole macro's issue; listed in signoff/pending |
-| E3 | Supply rejection collapses above a few kHz | the project's rows psrr_100k (at least 40 dB) and psrr_1m (at least 30 dB) at codes 0, 16 and 31 in signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's psrr bench at the 16 crossings; the psrr_paths command bench (`make psrr-paths`), whose shares are below and in docs/supply-paths.md; a planted fault is not yet made for these rows | met: at least 40.5 dB at 100 kHz (fs, 125 C, 1.62 V, code 31) and 33.4 dB at 1 MHz over the crossings, 41.1 and 34.4 dB at the five corners (ss_hot, code 31; psrr bench, schematic); the plan's 46 and 34 dB targets are missed at several hot, low-supply cases at 100 kHz |
-| E4 | The gain margin is thin and nothing prints it | the loop bench prints gm_db; the project's row gm_db (at least 10 dB, 10 and 50 pF) at every corner of signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's loop bench | met: 22.7 dB at worst over the corners and crossings (fs, 125 C, 1.62 V, 50 pF; loop bench, schematic); plan target 12 dB met |
+| E3 | Supply rejection collapses above a few kHz | the project's rows psrr_100k (at least 40 dB) and psrr_1m (at least 30 dB) at codes 0, 16 and 31 in signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's psrr bench at the 16 crossings; the psrr_paths command bench (`make psrr-paths`), whose shares are below and in docs/supply-paths.md; a planted fault is not yet made for these rows | met: at least 40.5 dB at 100 kHz (fs, 125 C, 1.62 V, code 31) and 33.4 dB at 1 MHz over the crossings, 41.1 and 34.4 dB at the five corners (ss_hot, code 31; psrr bench, schematic); the plan's 46 and 34 dB targets are missed at several hot, low-supply cases at 100 kHz; the rows fail where the circuit slips: with the 512/2 mirror and the 45 pF Miller capacitor (a copy) psrr_100k read 37.2 dB at the sf cold crossing, and the circuit before the repairs 30 to 47 dB and 15 to 20 dB |
+| E4 | The gain margin is thin and nothing prints it | the loop bench prints gm_db; the project's row gm_db (at least 10 dB, 10 and 50 pF) at every corner of signoff/vintor.toml, signoff/vintor_cross.toml and signoff/vintor_edges.toml; the crossings scan's loop bench | met: 22.7 dB at worst over the corners and crossings (fs, 125 C, 1.62 V, 50 pF; loop bench, schematic); plan target 12 dB met; the row fails on a slip: the Miller capacitor at 4.5 pF (33.3 um square) on a scratch copy gave 7.3 dB at ff_hot with 50 pF (and pm 48.5 deg) |
 | E5 | The mirror's degeneration adds as much noise as it removes | the noise split of `make budget` (amplifier white and flicker, beside the noise deck's total); the noise rows | open as a lever: the mirror was not taken as a noise lever (F1); its share falls with the lower crossover (amplifier white 44.6 uVrms at tt in the model, plan 35); the mirror is now 256/1 for the supply rejection (docs/failures/psrr-100k-sf-cold-tail.md), its flicker with it (amplifier flicker 9.5 uVrms, plan 10) |
 | E6 | Vout overshoots almost to the supply at power-up | the project's rows vout_peak (at most 60 mV; the startup bench's vout_peak_mv, both ramps, codes 0, 16 and 31) in signoff/vintor.toml and signoff/vintor_cross.toml, and vout_peak_mc (20 mismatch samples at ss_cold and ff_cold, both ramps); the crossings scan's startup bench at codes 0, 16 and 31; the planted fault tests/faults/startup_vout_kick_by_vdd.patch (a kick into vout sized by vdd), which must fail vout_peak | met: at most 44.6 mV at the five corners (tt, 1 ms ramp), 47.8 mV over the crossings (fs, -40 C, 1.62 V, code 31, 1 ms ramp), 2.3 mV on the mismatch samples (startup bench, schematic; was 657 mV); the fault is caught: 195.9 mV at ff_hot, code 0 (signoff run's faults check); plan target 30 mV missed on the 1 ms ramps |
 | E7 | The model's long yield run is narrower than the circuit | mc-long draws the amplifier's offset and its drift from the amp_vin samples at -40, 27 and 125 C; its record (runs/mc-long/record.md) shows the model's trimmed-TC spread beside the tc bench's 30 samples; tests/test_mclong.py: a known drift of 2 uV/C must widen the spread, sigmas without the drift are refused; row model_match at tt, ss_cold and ff_hot | drift drawn, spread still narrower: the record (runs/mc-long/record.md, 10,000 samples a corner, PASS) gives the model's trimmed TC at tt mean 22.1, sigma 2.8, max 37.3 ppm/C against the tc bench's 30 samples' 25.0, 5.5 and 40.1 ppm/C (schematic, drawn leaves extracted); the drift drawn is 0.27 uV/C (one sigma) from the amp_vin samples; what else spreads the circuit's TC (the mirror's and the bias's mismatch over temperature beyond a linear drift, the switches) is not yet in the model: open, noted for the model's next round; the tests pass |

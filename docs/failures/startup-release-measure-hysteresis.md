@@ -14,3 +14,7 @@ through half the supply: 0.960 to 0.988 V at the five corners, 0.908 to 1.046 V 
 crossings. A bench that solves the whole circuit's operating point is not affected: above its
 release level the kick-on state has no solution (that level is measured with the kick on), and
 every working Vout is above 1.05 V.
+
+Later: the bleeds are no longer switched (docs/failures/startup-switched-bleed-operating-point.md),
+so the cell has no latch of this kind, and the hold bench reads the release level from its DC
+sweep of the cell's vout (benches/hold.sp): 0.959 to 0.987 V at the five corners.

@@ -19,3 +19,7 @@ at the worst crossing (ff with high R, 125 C, 1.98 V; startup bench, signoff sim
 The plan's 30 to 35 us is out of reach at ss_hot with this loop: from any release at or under
 1.05 V the loop still closes 0.17 V or more, three time constants and more. A faster loop there
 (Cc or the pair's current) is the lever, not the kick.
+
+Later: the bleeds are no longer switched with the kick (the switched cell latched, and whole-
+circuit operating points failed at ss_cold: docs/failures/startup-switched-bleed-operating-point.md);
+the settling of the present circuit is in docs/failures/settle-after-pbias-capacitor.md.
