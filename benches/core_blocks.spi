@@ -7,7 +7,7 @@
 * nets (vq1 into Q1 at a, vq2 into Q2 at e2) give the leg currents I1 and I2 (the model bench).
 xpnp  qa qe2 vss vintor_pnp
 xres  vout a b e2 s0 s1 s2 s3 s4 vss vintor_res
-xea   vdd vss a b vea pbias vintor_ea
+xea   vdd vss a b vea pbias sm stv vintor_ea
 xbias vdd vss vout pbias vintor_bias
 xsw   vdd vss vout s0 s1 s2 s3 s4 t4 t3 t2 t1 t0 vintor_trimsw
 cwvout vout vss 150f

@@ -19,7 +19,7 @@ vctl  ctl 0 pwl(0 1 2u 1 2.001u 0)
 shold hs vout ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13
 * the start-up cell alone: vout input swept, a and pbias held at working levels
-xsu2  vdd vss vsu asu psu vintor_startup
+xsu2  vdd vss vsu asu psu sm2 stv2 vintor_startup
 vvsu  vsu 0 dc 0
 vasu  asu 0 dc 0.7
 vpsu  psu 0 dc {vdd - 1.1}

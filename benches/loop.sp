@@ -9,6 +9,10 @@
 * beta+). The voltage injection alone reads about 20 dB higher: the stage-2 output resistance
 * is about ten times the load's, which only the current injection sees.
 * The loop gain's magnitude (dB) and phase (deg) go to loop.txt for the datasheet.
+* {mode}: 0 the low-noise loop (default), 1 the settling mode, forced by a bench source that
+* holds the mode line sm at {vdd} through 1 ohm against the start-up's NOR gate (design review
+* of the edges and low-noise circuit, G3). bias_vds_v: the smaller Vds of the bias mirror's
+* device and its cascode (vintor_bias: nm, and pbias - nm).
 .include ip/vintor_ea.sp
 .include benches/core_blocks.spi
 .include benches/core_startup.spi
@@ -16,7 +20,13 @@
 .param tramp=1e-6
 .param code=16
 .param cload=10p
+.param mode=0
 vsup sup 0 dc {vdd}
+* the mode's bench source (bench only)
+vmode smf 0 dc {vdd}
+rmode smf sm {mode > 0.5 ? 1 : 1e15}
+.csparam modev = {mode}
+.csparam vhalf = {0.5*vdd}
 .nodeset v(vout)=1.22 v(vea)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84
 .control
 set num_threads=1
@@ -26,12 +36,22 @@ let ok = (v(vout) gt 1.10) and (v(vout) lt 1.34) and (v(vout) - v(a) gt 0.2) and
 let tail_vsd = v(vdd) - v(xea.tail)
 let pair_vsd = min(v(xea.tail) - v(xea.p1), v(xea.tail) - v(xea.p2))
 let isink = @m.xea.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let bias_vds = min(v(xbias.nm), v(pbias) - v(xbias.nm))
 echo "vout_op_v = $&v(vout)"
 echo "tail_vsd_v = $&tail_vsd"
 echo "pair_vsd_v = $&pair_vsd"
+echo "bias_vds_v = $&bias_vds"
 echo "isink_ua = $&isink"
+echo "sm_v = $&v(sm)"
+echo "stv_v = $&v(stv)"
 if ok eq 0
   echo "loop: dead operating point, no figure"
+  quit 1
+end
+* the mode line must be where the mode asks it: a loop read in the wrong mode gives no figure
+let inmode = (v(sm) gt vhalf)
+if inmode ne (modev gt 0.5)
+  echo "loop: the mode line sm is at $&v(sm) V, not in mode $&modev; no figure"
   quit 1
 end
 alter vinj acmag = 1

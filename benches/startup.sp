@@ -35,6 +35,6 @@ let ikick_vp = (abs(ikv) + abs(ikp))*1e6
 echo "ikick_a_ua = $&ikick_a"
 echo "ikick_vp_ua = $&ikick_vp"
 meas tran v_release_v find v(vout) when v(xsu.k)=v(vh) fall=last
-wrdata startup.txt v(vout) v(vdd)
+wrdata startup.txt v(vout) v(vdd) v(sm)
 .endc
 .end

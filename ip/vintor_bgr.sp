@@ -7,9 +7,9 @@
 .subckt vintor_bgr vdd vss vout trim4 trim3 trim2 trim1 trim0
 xpnp  a e2 vss vintor_pnp
 xres  vout a b e2 s0 s1 s2 s3 s4 vss vintor_res
-xea   vdd vss a b vout pbias vintor_ea
+xea   vdd vss a b vout pbias sm stv vintor_ea
 xbias vdd vss vout pbias vintor_bias
-xsu   vdd vss vout a pbias vintor_startup
+xsu   vdd vss vout a pbias sm stv vintor_startup
 xsw   vdd vss vout s0 s1 s2 s3 s4 trim4 trim3 trim2 trim1 trim0 vintor_trimsw
 * estimated wire loads between blocks
 cwvout vout vss 150f

@@ -1,41 +1,26 @@
-* vintor_startup: bleed and kick, with every kick current set by a resistor bias, not by vdd.
-* Two senses hold the kick on (k high, kn low) until vout is past both of their levels. Sense 1,
-* two lvt gate drops, holds the window's floor at the cold corners; sense 2, standard nfets near
-* their zero-TC bias, holds the level up at 125 C, where two gate drops let go at 0.52 to 0.75 V
-* and leave the loop (crossover 15.5 kHz at ss_hot with a 60 pF Miller capacitor, loop bench) a
-* step of 0.5 to 0.7 V to settle.
-* Release where k falls (hold bench, schematic): 0.959 to 0.987 V at the five corners, 0.901 to
-* 1.045 V at the crossings' five cases of signoff/vintor_cross.toml.
-* While the kick is on it sinks a bias current from pbias (tail and stage-2 source on, the
-* source capped at 24 times it) and pushes a bias current into node a (a above b, so the pair
-* steers vout up whatever the sign of its offset); it pushes nothing into vout itself. Both come
-* from one kick bias, a kit resistor into an nfet diode, switched with the kick. Peaks on a 1 us
-* ramp (startup deck, scratch runs, schematic, the five corners): 2.2 to 6.3 uA out of pbias
-* (the highest at ff_cold), 3.0 to 6.0 uA into a, stage-2 source 73 to 127 uA (the first
-* circuit's vdd-gated kick at tt, ss_hot, ff_cold and ff_hot: 83 to 189 uA into vout, 57 to
-* 127 uA into a, source up to 250 uA at ff_cold). The push into a lasts until the kick lets go:
-* at -40 C the core's own a - b is 0.56 mV at vout = 0.65 V and 30 mV only from 0.80 V (the core
-* with vout forced, ss_cold, scratch run), so an earlier stop at the cold corners leaves the pair
-* unsteered (docs/failures/startup-a-push-stop-cold.md). Neither bleed is switched
-* (docs/failures/startup-switched-bleed-operating-point.md): once released the cell draws
-* 0.57 to 1.23 uA, 0.83 uA at tt (the cell alone at the corners and crossings, vout at 1.117 V,
-* scratch runs), and puts 0.05 nA at most into a and 0.08 nA into vout and pbias (startup bench, ff_hot,
-* rows startup_off_a and startup_off_vp).
-.subckt vintor_startup vdd vss vout a pbias
-* sense 1: two lvt gate drops in deep weak inversion (0.956 V at ss_cold, 1.048 V at the highest
-* cold crossing, 0.52 to 0.74 V at 125 C; the cell alone, vout ramped). Its bleed, four long pfets
-* in series, is half the first circuit's (0.36 to 1.19 uA there), and the lvt pair half as wide
-* (W/L = 14.5 instead of 29), which keeps the levels (docs/failures/release-window-at-crossings.md)
+* vintor_startup: bleed and kick, and the settling mode's timer.
+* Two senses on vout hold the kick on (k high) until vout is past both levels: two lvt gate drops
+* for the cold corners, four standard nfets near their zero-TC bias for 125 C. The release (k
+* falling) sits at 0.959 to 0.987 V at the five corners (hold bench). While on, the kick sinks a
+* resistor-set bias current from pbias (tail and stage-2 source on, the source capped at 24
+* times it) and pushes one into node a (a above b, so the pair steers vout up whatever its
+* offset); nothing goes into vout itself. Once released the cell draws 0.6 to 1.2 uA and leaves
+* at most 0.05 nA in a and 0.08 nA in vout and pbias (rows startup_off_a, startup_off_vp).
+* The timer: k resets a kit RC while the kick is on; sm = k NOR tc is high, the amplifier's
+* settling mode, from the release until tc crosses the NOR's threshold, 30 to 70 us later.
+* History: docs/failures/startup-*.md, docs/failures/release-window-at-crossings.md,
+* docs/failures/settling-mode.md.
+.subckt vintor_startup vdd vss vout a pbias sm stv
+* sense 1: two lvt gate drops in deep weak inversion (0.956 V at ss_cold) on a bleed of four
+* long pfets in series (docs/failures/release-window-at-crossings.md)
 xmb1  kb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmb2  kb2 vss kb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmb3  kb3 vss kb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmb4  k1  vss kb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xms1  k1  vout ks  vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=1 as=4.21 ad=4.21 ps=29.58 pd=29.58
 xms2  ks  ks   vss vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=1 as=4.21 ad=4.21 ps=29.58 pd=29.58
-* sense 2: four standard nfets in series (W/L = 1/43 in all) near their zero-TC bias, so that the
-* level barely follows temperature, on a kit-resistor bleed, 19 x (w 0.35, l 170), about
-* 3.0 Mohm from vdd: (vdd - k2)/R moves about 30% over the supply range, where a pfet bleed's
-* current moves 3.3 times over the corners and the level of a strong-inversion sense with it
+* sense 2: four standard nfets (W/L 1/43 in all) near their zero-TC bias on a kit-resistor bleed
+* of about 3.0 Mohm, whose current moves 30% over the supply range (a pfet bleed's, 3.3 times)
 xrb1  vdd  rb1  vss sky130_fd_pr__res_high_po w=0.35 l=170
 xrb2  rb1  rb2  vss sky130_fd_pr__res_high_po w=0.35 l=170
 xrb3  rb2  rb3  vss sky130_fd_pr__res_high_po w=0.35 l=170
@@ -59,12 +44,9 @@ xms3a k2   vout ks31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 as=0.12 ad=0.12 ps
 xms3b ks31 vout ks32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xms3c ks32 vout ks33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xms3d ks33 vout vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* k = k1 OR k2, kn = not k. Sense 1 drives an inverter with an lvt pfet, which switches near
-* half the supply; sense 2 one with a strong nfet and a weak pfet, which switches near 0.5 V:
-* at vout = 1.117 V, the lowest working vout and only 70 mV above the highest release, a
-* square-law sense barely outweighs its bleed and held k2 at 0.41 to 0.61 V (the cell alone,
-* scratch runs), where an inverter switching at half the supply conducted up to 0.84 uA
-* (docs/failures/startup-release-logic-threshold.md)
+* k = k1 OR k2, kn = not k. Sense 1's inverter (lvt pfet) switches near half the supply; sense
+* 2's (strong nfet, weak pfet) near 0.5 V, where its square-law sense outweighs its bleed at the
+* lowest working vout (docs/failures/startup-release-logic-threshold.md)
 xmi1p k1n k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xmi1n k1n k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmi2p k2n k2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -75,9 +57,8 @@ xmg1n k   k1n kg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.
 xmg2n kg  k2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmkip kn  k  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmkin kn  k  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* kick bias, on while the kick is on: a kit resistor, 5 x (w 0.35, l 120), about 560 kohm, into
-* an nfet diode, I = (vdd - VGS)/R. The switch is a standard-Vt pfet at vdd: lvt switches leaked
-* 0.1 to 0.24 uA at ff_hot once released (docs/failures/startup-switch-leakage-ff-hot.md)
+* kick bias, on with the kick: about 560 kohm of kit resistor into an nfet diode, (vdd - VGS)/R;
+* the switch is a standard-Vt pfet (lvt leaked at ff_hot: docs/failures/startup-switch-leakage-ff-hot.md)
 xmsk  rk0 kn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrk1  rk0 rk1 vss sky130_fd_pr__res_high_po w=0.35 l=120
 xrk2  rk1 rk2 vss sky130_fd_pr__res_high_po w=0.35 l=120
@@ -86,19 +67,49 @@ xrk4  rk3 rk4 vss sky130_fd_pr__res_high_po w=0.35 l=120
 xrk5  rk4 nk  vss sky130_fd_pr__res_high_po w=0.35 l=120
 xmnk  nk  nk  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmnr  nk  kn  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* kick into pbias: 1.5 times the kick bias, which caps the stage-2 source at 24 times it. At 5/2
-* (5.7 uA at sf, 125 C, 1.98 V) the stage-1 cascode bias collapsed and vout parked at 0.82 V
-* with the kick on, at 6/2 also at ff_hot and at ff with high R, 125 C (startup deck, scratch
-* runs; docs/failures/startup-kick-into-pbias-false-state.md)
+* kick into pbias, 1.5 times the kick bias: at 5/2 the cascode bias collapsed at 125 C and vout
+* parked (docs/failures/startup-kick-into-pbias-false-state.md)
 xmkp  pbias nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* kick into node a: three times the kick bias through a pfet mirror, its gate node held at vdd
-* by xmpr while the kick is off. It is not a mirror of the pbias diode: fed from pbias, the push
-* into a closed a loop through the core and the bias (more pbias current, more push, higher
-* vout, more pbias current). Off, the mirror leaks 0.05 nA at most into a (the cell alone)
+* kick into node a, three times the kick bias through a pfet mirror held off by xmpr; not fed
+* from pbias, which would close a loop through the core and the bias
 xmna  pa  nk  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpa  pa  pa  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpr  pa  k   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmka  a   pa  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* settling-mode timer: 20 x (w 0.35, l 170), about 3.2 Mohm, into 19.6 pF of stacked MIM;
+* reset to 0 V while the kick is on (k) and while stage 1 is short of current (stv, from vintor_ea)
+xrt1  vdd rt1 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt2  rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt3  rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt4  rt3 rt4 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt5  rt4 rt5 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt6  rt5 rt6 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt7  rt6 rt7 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt8  rt7 rt8 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt9  rt8 rt9 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt10 rt9 rt10 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt11 rt10 rt11 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt12 rt11 rt12 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt16 rt15 rt16 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt17 rt16 rt17 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt18 rt17 rt18 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt19 rt18 rt19 vss sky130_fd_pr__res_high_po w=0.35 l=170
+xrt20 rt19 tc vss sky130_fd_pr__res_high_po w=0.35 l=170
+xct1  tc vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xct2  tc vss sky130_fd_pr__cap_mim_m3_2 w=70 l=70
+xmtr  tc k   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmts  tc stv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* sm = NOR(k, tc, stv); the long nfet on tc and the wide series pfets put tc's threshold near
+* vdd - |Vtp|, so the mode lasts about 1.5 RC once stage 1 has its current
+xmop1 so1 k   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmop3 so2 stv so1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmop2 sm  tc  so2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmon1 sm  k   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmon3 sm  stv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmon2 sm  tc  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * estimated wire loads (undrawn)
 cwk1  k1  vss 10f
 cwk2  k2  vss 10f
@@ -106,4 +117,5 @@ cwkn  kn  vss 10f
 cwk   k   vss 5f
 cwnk  nk  vss 10f
 cwpa  pa  vss 5f
+cwtc  tc  vss 5f
 .ends vintor_startup

@@ -26,11 +26,13 @@ def write_wrdata(path, x, *ys):
     np.savetxt(path, np.column_stack(cols), fmt="%.10e")
 
 
-def startup_record(tramp=1e-6, tau=3e-6, final=1.2268):
+def startup_record(tramp=1e-6, tau=3e-6, final=1.2268, mode=(20e-6, 60e-6)):
+    """A start-up record: vout, vdd and the mode line sm, high from mode[0] to mode[1]."""
     t = np.linspace(0, 200e-6, 20001)
     vdd = np.clip(t / tramp, 0, 1) * 1.8
     vout = np.where(t < tramp, 0.0, final * (1 - np.exp(-(t - tramp) / tau)))
-    return t, vout, vdd
+    sm = np.where((t > mode[0]) & (t < mode[1]), vdd, 0.0)
+    return t, vout, vdd, sm
 
 
 def figure(stdout, name):
@@ -41,8 +43,8 @@ def figure(stdout, name):
 
 def test_startup_post(tmp_path):
     tau = 3e-6
-    t, vout, vdd = startup_record(tau=tau)
-    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    t, vout, vdd, sm = startup_record(tau=tau)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
     res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
     assert res.returncode == 0, res.stderr
     deficit = 1.2268 - vout[-1]
@@ -51,8 +53,8 @@ def test_startup_post(tmp_path):
 
 
 def test_startup_post_tramp_from_deck(tmp_path):
-    t, vout, vdd = startup_record(tramp=5e-6)
-    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    t, vout, vdd, sm = startup_record(tramp=5e-6)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
     (tmp_path / "run.sp").write_text(".param tramp=1e-6 code=16\n.param tramp=5e-06\n")
     res = run_post("startup_post.py", tmp_path)
     assert res.returncode == 0, res.stderr
@@ -75,8 +77,8 @@ def test_startup_post_garbled_file(tmp_path):
 
 
 def test_startup_post_no_tramp(tmp_path):
-    t, vout, vdd = startup_record()
-    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    t, vout, vdd, sm = startup_record()
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
     res = run_post("startup_post.py", tmp_path)
     assert res.returncode != 0
 
@@ -84,8 +86,8 @@ def test_startup_post_no_tramp(tmp_path):
 def test_startup_post_dead_circuit(tmp_path):
     # no settling time and no figure, but no error either: the run's vout_v must still reach
     # the function rows as a miss
-    t, vout, vdd = startup_record(final=5e-5)
-    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    t, vout, vdd, sm = startup_record(final=5e-5)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
     res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
     assert res.returncode == 0
     assert "t_settle_us" not in res.stdout
@@ -96,12 +98,57 @@ def test_startup_post_dead_circuit(tmp_path):
 def test_startup_post_overshoot(tmp_path):
     # tests/cases/startup_overshoot.txt: a 1 us ramp, Vout peaks at 1.2775 V at 6 us and ends
     # at 1.2275 V, 50 mV under its peak; it last leaves the 0.5% band at 10 us (1.24 V) and is
-    # back in it at 12 us (1.23 V): linear crossing at 11.2725 us, 10.2725 us after the ramp
+    # back in it at 12 us (1.23 V): linear crossing at 11.2725 us, 10.2725 us after the ramp.
+    # The mode line sm (the third vector) is 0 V up to 1 us, 1.8 V from 2 to 20 us and 0 V from
+    # 40 us: it passes half the supply at 1.5 us and at 30 us, when Vout is 1.2278 V (between
+    # 1.2280 at 20 us and 1.2276 at 40 us), 0.3 mV over its final value
     shutil.copy(CASES / "startup_overshoot.txt", tmp_path / "startup.txt")
     res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
     assert res.returncode == 0, res.stderr
     assert figure(res.stdout, "vout_peak_mv") == pytest.approx(50.0, abs=1e-6)
     assert figure(res.stdout, "t_settle_us") == pytest.approx(10.2725, rel=1e-4)
+    assert figure(res.stdout, "mode_us") == pytest.approx(28.5, rel=1e-6)
+    assert figure(res.stdout, "mode_end_us") == pytest.approx(30.0, rel=1e-6)
+    assert figure(res.stdout, "mode_step_mv") == pytest.approx(0.3, rel=1e-6)
+
+
+def test_startup_post_mode_step(tmp_path):
+    # a record settled before the mode ends, with a 1.5 mV step when it ends at 60 us that the
+    # loop takes back with 10 us: the step is the largest deviation after the mode's end
+    t, vout, vdd, sm = startup_record(mode=(20e-6, 60e-6))
+    vout = vout + np.where(t >= 60e-6, 1.5e-3 * np.exp(-(t - 60e-6) / 10e-6), 0.0)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "mode_step_mv") == pytest.approx(1.5, rel=2e-3)
+    assert figure(res.stdout, "mode_end_us") == pytest.approx(60.0, abs=0.01)
+
+
+def test_startup_post_mode_not_ended(tmp_path):
+    t, vout, vdd, sm = startup_record(mode=(20e-6, 1.0))
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode != 0
+    assert "mode_step_mv" not in res.stdout
+    assert "has not ended" in res.stdout + res.stderr
+
+
+def test_startup_post_mode_never_on(tmp_path):
+    t, vout, vdd, sm = startup_record(mode=(1.0, 2.0))
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode != 0
+    assert "mode_step_mv" not in res.stdout
+
+
+def test_startup_post_two_vectors_refused(tmp_path):
+    # the record of the start-up before the settling mode (vout and vdd in pairs, four columns)
+    # has the columns of three vectors in a single scale: it must be refused, not misread
+    t, vout, vdd, _ = startup_record()
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-06")
+    assert res.returncode != 0
+    assert "t_settle_us" not in res.stdout
 
 
 def test_startup_post_no_overshoot(tmp_path):
@@ -119,7 +166,8 @@ def test_startup_post_overshoot_during_ramp(tmp_path):
     vdd = np.clip(t / 1e-3, 0, 1) * 1.8
     bump = 0.03 * np.exp(-((t - 0.7e-3) / 30e-6) ** 2)
     vout = np.minimum(np.clip(t / 1e-3, 0, 1) * 1.8, 1.2275) + bump
-    write_wrdata(tmp_path / "startup.txt", t, vout, vdd)
+    sm = np.where((t > 0.6e-3) & (t < 0.65e-3), vdd, 0.0)
+    write_wrdata(tmp_path / "startup.txt", t, vout, vdd, sm)
     res = run_post("startup_post.py", tmp_path, SIGNOFF_TRAMP="1e-03")
     assert res.returncode == 0, res.stderr
     assert figure(res.stdout, "vout_peak_mv") == pytest.approx(30.0, rel=1e-3)

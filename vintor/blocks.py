@@ -80,12 +80,12 @@ def amp_core_lines(env):
     """The flat top level (benches/core_blocks.spi) with the amplifier's inputs moved from the
     core's nodes a and b to ina and inb. The amplifier's line must be there exactly once."""
     src = (env.root / "benches" / "core_blocks.spi").read_text().splitlines()
-    old = "xea   vdd vss a b vea pbias vintor_ea"
+    old = "xea   vdd vss a b vea pbias sm stv vintor_ea"
     hits = [i for i, line in enumerate(src) if line.split() == old.split()]
     if len(hits) != 1:
         raise SimError(f"benches/core_blocks.spi: the amplifier line '{old}' is there "
                        f"{len(hits)} times, expected once")
-    src[hits[0]] = "xea   vdd vss ina inb vea pbias vintor_ea"
+    src[hits[0]] = "xea   vdd vss ina inb vea pbias sm stv vintor_ea"
     return src
 
 

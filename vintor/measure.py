@@ -141,3 +141,40 @@ def peak_over_final(t, v):
     """
     t, v = _record("peak_over_final", t, v)
     return float(v.max() - v[-1])
+
+
+def last_interval_above(t, v, ref):
+    """The last interval in which v is above ref (a level or an array of levels, one a sample):
+    (start, end) with both crossings interpolated linearly; end is None when v is still above
+    ref at the record's end. Raises SimError when v is never above ref.
+    """
+    t, v = _record("last_interval_above", t, v)
+    r = np.broadcast_to(np.asarray(ref, dtype=float), v.shape)
+    if not np.all(np.isfinite(r)):
+        raise SimError("last_interval_above: non-finite level")
+    d = v - r
+    above = d > 0
+    if not above.any():
+        raise SimError("last_interval_above: never above the level")
+
+    def cross(k):
+        # the crossing between samples k and k + 1, which sit on either side of the level
+        return float(t[k] + (t[k + 1] - t[k]) * d[k] / (d[k] - d[k + 1]))
+
+    last = int(np.nonzero(above)[0][-1])
+    end = None if last == v.size - 1 else cross(last)
+    below = np.nonzero(~above[:last + 1])[0]
+    start = float(t[0]) if below.size == 0 else cross(int(below[-1]))
+    return start, end
+
+
+def deviation_after(t, v, t0):
+    """Largest |v - v_final| from t0 to the record's end (v_final: the last sample)."""
+    t, v = _record("deviation_after", t, v)
+    if not t[0] <= t0 < t[-1]:
+        raise SimError(f"deviation_after: t0 = {t0} outside the record {t[0]}..{t[-1]}")
+    k = int(np.searchsorted(t, t0))
+    # the value at t0, interpolated, and every sample after it
+    v0 = v[k - 1] + (v[k] - v[k - 1]) * (t0 - t[k - 1]) / (t[k] - t[k - 1]) if k > 0 else v[0]
+    tail = np.concatenate(([v0], v[k:]))
+    return float(np.max(np.abs(tail - v[-1])))

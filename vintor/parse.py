@@ -55,11 +55,13 @@ def parse_figures(text, names=None):
     return found
 
 
-def read_wrdata(path, nvec):
+def read_wrdata(path, nvec, layout=None):
     """Read an ngspice wrdata file of `nvec` real vectors.
 
     wrdata writes, on each row, the scale and the value of each vector in turn (x y1 x y2 ...),
-    or, with `set wr_singlescale`, the scale once (x y1 y2 ...); both layouts are read.
+    or, with `set wr_singlescale`, the scale once (x y1 y2 ...); both layouts are read, or only
+    the one that `layout` names ("pairs" or "single scale"), for a deck that writes one: a file
+    of two vectors in pairs has the columns of three in a single scale.
     Returns (x, ys) with ys of shape (nvec, rows). Raises SimError when the file is missing or
     has fewer than two rows, a row has the wrong number of columns or a non-number, a value is
     not finite, the scale columns disagree, or the scale is not strictly increasing.
@@ -78,10 +80,16 @@ def read_wrdata(path, nvec):
     if len(rows) < 2:
         raise SimError(f"{path}: {len(rows)} data rows, need at least 2")
     ncol = len(rows[0])
+    if layout not in (None, "pairs", "single scale"):
+        raise SimError(f"read_wrdata: unknown layout {layout!r}")
+    # one vector has the same two columns in either layout
     layouts = {2 * nvec: "pairs", nvec + 1: "single scale"}
+    if layout is not None and nvec > 1:
+        layouts = {n: name for n, name in layouts.items() if name == layout}
     if ncol not in layouts:
-        raise SimError(f"{path}: {ncol} columns, expected {2 * nvec} or {nvec + 1} "
-                       f"for {nvec} vector(s)")
+        expected = " or ".join(str(n) for n in sorted(layouts))
+        raise SimError(f"{path}: {ncol} columns, expected {expected} for {nvec} vector(s)"
+                       + (f" in {layout}" if layout else ""))
     for k, row in enumerate(rows):
         if len(row) != ncol:
             raise SimError(f"{path}: data row {k + 1} has {len(row)} columns, expected {ncol}")
