@@ -14,7 +14,7 @@
 .param code=16
 .param cload=10p
 vsup sup 0 dc {vdd}
-.nodeset v(vout)=1.22 v(vea)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84
+.nodeset v(vout)=1.22 v(vea)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84 v(sm)=0
 .control
 set num_threads=1
 op

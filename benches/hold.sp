@@ -13,6 +13,8 @@
 .param cload=10p
 .param vhold=0.7
 vsup sup 0 dc {vdd}
+* the mode line as the start-up leaves it once released: the low-noise loop (bench only)
+vsm sm 0 dc 0
 * the hold: a bench switch from a source at {vhold}, open after 2 us
 vh    hs 0 dc {vhold}
 vctl  ctl 0 pwl(0 1 2u 1 2.001u 0)
@@ -20,6 +22,8 @@ shold hs vout ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13
 * the start-up cell alone: vout input swept, a and pbias held at working levels
 xsu2  vdd vss vsu asu psu sm2 stv2 vintor_startup
+* its stage-1 input as the amplifier gives it in the working state: stage 1 has its current
+vstv2 stv2 0 dc 0
 vvsu  vsu 0 dc 0
 vasu  asu 0 dc 0.7
 vpsu  psu 0 dc {vdd - 1.1}

@@ -27,7 +27,7 @@ vmode smf 0 dc {vdd}
 rmode smf sm {mode > 0.5 ? 1 : 1e15}
 .csparam modev = {mode}
 .csparam vhalf = {0.5*vdd}
-.nodeset v(vout)=1.22 v(vea)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84
+.nodeset v(vout)=1.22 v(vea)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84 v(sm)=0
 .control
 set num_threads=1
 op

@@ -6,7 +6,7 @@
 * prints the operating point's vout, the tail's Vsd and the stage-2 sink current.
 vsup sup 0 dc {vdd} ac 1
 xdut vdd vss vout t4 t3 t2 t1 t0 vintor_bgr
-.nodeset v(vout)=1.22 v(xdut.pbias)={vdd-1.1} v(xdut.a)=0.84 v(xdut.b)=0.84
+.nodeset v(vout)=1.22 v(xdut.pbias)={vdd-1.1} v(xdut.a)=0.84 v(xdut.b)=0.84 v(xdut.sm)=0
 .control
 set num_threads=1
 op

@@ -23,8 +23,10 @@ FIXTURE_FILE = "benches/fixture.spi"
 NOMINAL_CODE = 16
 CLOAD = "10p"
 # the same starting guess as the decks: at -40 C a and b sit at 0.84 V, and pbias one pfet
-# VGS under the supply
-NODESET = "v(vout)=1.22 v(xdut.pbias)={vdd-1.1} v(xdut.a)=0.84 v(xdut.b)=0.84"
+# VGS under the supply; the settling mode's line sm low, as the start-up leaves it (without it
+# the amplifier bench's operating point failed by every method at ff_hot, 25 C: the mode line
+# is the output of a NOR whose timer input hangs on 3.2 Mohm)
+NODESET = "v(vout)=1.22 v(xdut.pbias)={vdd-1.1} v(xdut.a)=0.84 v(xdut.b)=0.84 v(xdut.sm)=0"
 
 # the working state: Vout within the trim range and current in the diode legs
 VOUT_MIN = 1.10

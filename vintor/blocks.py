@@ -107,7 +107,7 @@ def flat_core_body(env, code, nodeset, core=None):
 # the sweep of the tc bench and 27 C, the trim temperature and the budget's reference
 MODEL_TEMPS = tuple(sorted(set(SWEEP_TEMPS) | {27}))
 
-FLAT_NODESET = "v(vout)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84"
+FLAT_NODESET = "v(vout)=1.22 v(pbias)={vdd-1.1} v(a)=0.84 v(b)=0.84 v(sm)=0"
 
 
 class BlockBenches:
