@@ -1,9 +1,9 @@
 * vintor_pnp: the Kuijk core's diodes. Q1 (1 unit, node a) and Q2 (8 units, node e2), arranged
 * as a 3x3 common centroid with Q1 in the centre and a ring of 16 dummies around it (5x5).
-* Unit: sky130_fd_pr__pnp_05v5_W3p40L3p40. Its knee (IKF 0.39 mA) keeps Q1 clean at 7.3 uA, and its
-* Is mismatch is 0.13 of the small unit's; its base-current flicker is the largest noise term
-* and is budgeted (architecture, Budgets). Every unit is its own instance, so that each takes
-* its own mismatch draw. Ports: c b e of the kit device; base and collector at vss.
+* Unit: sky130_fd_pr__pnp_05v5_W3p40L3p40. Its knee (IKF 0.39 mA) keeps Q1 clean at 7.3 uA,
+* and its Is mismatch is 0.13 of the small unit's; its base-current flicker is the largest noise
+* term and is budgeted (architecture, Budgets). Every unit is its own instance, so that each
+* takes its own mismatch draw. Ports: c b e of the kit device; base and collector at vss.
 * The block is drawn (layout/core.py): its wire loads come from the extracted layout.
 .subckt vintor_pnp a e2 vss
 * Q1: one unit at I1 = 7.3 uA at tt (centre of the 3x3)

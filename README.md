@@ -166,11 +166,26 @@ temperature and covers the amplifier alone (docs/review.md, E7).
 
 ## Commands
 
-- Test command (what CI runs): `make test` — `make layout`, pytest, `make signoff`, then
-  `make datasheet-check`.
-- `make layout`: the drawn core (pnp array, resistor row, input pair) into `build/layout/`.
+Quick start, on a fresh clone (the tools under "Tools the project needs" on the machine):
+
+1. `make sim`: the main job, the startup, loop, psrr, noise and iq benches at the default
+   corner, tt, through signoff (a few minutes). It first installs with pip whichever of numpy,
+   scipy, matplotlib, pytest and klayout fails to import (`make deps`), and draws the three
+   leaves into `build/layout/` (layout/core.py) if they are missing or older than their script.
+2. `make test`: the README's test command and what CI runs, the whole sign-off: `make deps`,
+   the leaves drawn again from source (`make layout`), pytest, `make signoff`, then
+   `make datasheet-check`. About 15 minutes on 8 cores.
+
+The targets that simulate or read the runs (sim, trim, tc, nominal, psrr-paths, pnp, budget,
+mc-long, crossings, datasheet, datasheet-check) take `make deps` and the drawn leaves first;
+`make signoff`, `make test` and `make layout-png` draw the leaves again from source.
+
+- `make deps`: pip-installs (`python3 -m pip install --no-cache-dir -q`) the Python packages
+  that fail to import; nothing when all of them import.
+- `make layout`: the drawn core (pnp array, resistor row, input pair) into `build/layout/`,
+  drawn again every time.
 - `make signoff`: `signoff run` whole on every configuration in signoff/ (the whole circuit,
-  the crossings, the three leaves); fails if any ends in SIGNOFF FAIL.
+  the crossings, the three leaves), after `make layout`; fails if any ends in SIGNOFF FAIL.
 - `make sim CORNER=ss VDD=1.62 TEMP=-40`: the DC, AC, .noise and transient benches at one
   corner (a corner's name, or a process alone, which takes that process's cold corner and its
   passives at VDD and TEMP).

@@ -58,3 +58,15 @@ at 1 MHz at code 31; over the crossings scan at least 40.5 dB at 100 kHz (fs, 12
 code 31) and 33.4 dB at 1 MHz; noise 79.5 uVrms at tt (78.9 before), amplifier gain at fs,
 125 C 66.9 dB (67.05 before), amp_offset on 30 samples -0.57 to 0.51 mV (schematic of the
 undrawn blocks, drawn leaves extracted).
+
+Why the pair stops at W = 100 um a finger (W/L 160 a side at 3.5 to 4 uA, weak inversion): the
+case is sf, -40 C, 1.62 V because there the lvt pfet is slowest against the highest input common
+mode (0.84 V, and a few mV more at code 31, whose higher Vout lifts I1 and the bias). The tail's
+Vsd there at code 31 (psrr bench's operating point, schematic): 0.077 V at W = 60 um and
+0.087 V at 75 um (commit f1d8438), 0.085 V at 75 um after the supply work, 0.105 V at 100 um. A larger W/L lowers the tail at fs, 125 C,
+where the stage-1 stack is shortest: amplifier gain there 70.6 dB at W = 60 um, 67.1 dB at
+W = 100 um with the tail at L = 2 (loop bench, commit a79f2b9). On the circuit of commit
+bf25568: the tail 0.105 V at the case, code 31 (`signoff sim signoff/vintor_cross.toml psrr
+--corner sf_cold_low --samples 0 --at code=31`), and a0_db at fs, 125 C, 1.62 V 66.9 dB at
+code 16, 65.4 dB at code 0 and 68.0 dB at code 31 (`signoff sim signoff/vintor_cross.toml loop
+--corner fs_hot_low --samples 0`).

@@ -17,3 +17,10 @@ base). Noise 75.6 uVrms at tt (75.3 on the base) and 101.1 uVrms at sf, 125 C, 1
 supply current 48.3 uA at tt (48.1). A lower ratio buys headroom at the case at the cost of
 noise: at 9.1:10, with an earlier state of the stage-2 cascode's gate, the tail had 0.082 V but
 the noise at sf, 125 C, 1.62 V was 1.2 uVrms over the base.
+
+Why the ratio sits under 1: the stage-2 source's cascode gate (ip/vintor_ea.sp) takes 0.23 uA
+more through the pbias diode (2.04 uA there at tt, 1.81 uA from xmnm; operating point, commit
+f1b3f9b), and the tail must carry no more than the plain mirror gave it at the sf cold
+crossing, where its Vsd is the plan's 0.08 V (loop bench: 0.081 V at 9.4:10, 0.077 V at
+10.3:10). The bias cell's supply-rejection repair that cascoded the mirror:
+docs/failures/bias-cell-supply-path.md.

@@ -20,4 +20,6 @@ Fix: lvt switches at L = 0.7 um and twice the width (ip/vintor_trimsw.sp): PSRR 
 segment at the five corners and at fs and sf. The next crossings scan then found Ron at 0.052
 of its segment at ss with low R and C, 125 C, 1.62 V (slow switches against short segments),
 over the project's trimsw_ron row (0.05): the widths went up by another 15% (bit 0 400 um, bit 4
-28 um), which gives 0.046 there, 0.038 at ff_hot, and PSRR 57.8 dB at fs, 125 C, 1.62 V, code 31.
+28 um), which gives 0.046 there, 0.038 at ff_hot, 0.033 at tt (trimsw bench; 0.033 and 0.038
+again on the circuit of commit bf25568, `signoff sim signoff/vintor.toml trimsw --corner
+tt,ff_hot --samples 0`), and PSRR 57.8 dB at fs, 125 C, 1.62 V, code 31.
