@@ -77,6 +77,8 @@ def test_generate_on_the_cases(root):
         path = root / "docs" / f"datasheet_{png}.png"
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert path.stat().st_size < 60_000
+    assert ("Start-up at tt from 1 us and 1 ms supply ramps, the settling mode shaded (its last "
+            "interval with the mode line sm above half the supply)") in text
     # the model's log is missing and its row not measured: that one curve waits, said in the text
     assert not (root / "docs" / "datasheet_trim.png").exists()
     assert "Trim transfer and Vout(T) at tt, model and circuit: not yet drawn" in text
@@ -218,6 +220,62 @@ def test_garbled_curve_file_fails(root, rel, capsys):
     assert not (root / "docs" / "datasheet.md").exists()
     with pytest.raises(DatasheetError, match="curve file"):
         datasheet.curves(root, root / "docs", draw=False)
+
+
+STARTUP = "build/signoff/vintor/spec/startup/tt_tramp_{}/startup.txt"
+
+
+@pytest.mark.parametrize("ramp", ["1e-06", "0.001"])
+def test_startup_record_of_two_vectors_is_refused_as_garbled(root, ramp, capsys):
+    """startup_two_vectors.txt is the deck's record before the settling mode, v(vout) v(vdd) in
+    pairs (four columns): read as three vectors it would pass for a single scale, so the
+    datasheet reads the start-up in pairs only."""
+    shutil.copy(CASES / "startup_two_vectors.txt", root / STARTUP.format(ramp))
+    assert datasheet.main(["--root", str(root)]) == 1
+    err = capsys.readouterr().err
+    assert "curve file" in err and "4 columns, expected 6 for 3 vector(s) in pairs" in err
+    assert not (root / "docs" / "datasheet.md").exists()
+    assert not (root / "docs" / "datasheet_startup.png").exists()
+
+
+def test_startup_curve_marks_the_settling_mode(root):
+    """The case's records (v(vout) v(vdd) v(sm) in pairs): on the 1 us ramp sm goes from 0 V at
+    10 us to 1.8 V at 14 us and back to 0 V from 60 to 62 us, so it passes half the 1.8 V supply
+    at 12 and 61 us; on the 1 ms ramp it follows the supply from 0.62 to 0.67 ms and is 0 V at
+    0.6 and 0.68 ms."""
+    (t, (vout, vdd, sm)) = datasheet.read_curve(root / STARTUP.format("1e-06"), 3, "pairs")
+    assert datasheet.settling_mode(t, vdd, sm) == pytest.approx((12e-6, 61e-6), rel=1e-9)
+    assert datasheet.mode_words((12e-6, 61e-6), 1e6, "us") == "settling mode 49.0 us"
+    (t, (vout, vdd, sm)) = datasheet.read_curve(root / STARTUP.format("0.001"), 3, "pairs")
+    start, end = datasheet.settling_mode(t, vdd, sm)
+    assert 0.6e-3 < start < 0.62e-3 and 0.67e-3 < end < 0.68e-3
+    made = datasheet.curves(root, root / "docs")
+    (startup,) = [c for c in made if c.png == "datasheet_startup.png"]
+    assert startup.drawn and "settling mode shaded" in startup.title
+    path = root / "docs" / "datasheet_startup.png"
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < datasheet.PNG_MAX_BYTES
+
+
+def test_startup_curve_without_a_settling_mode_says_so(root):
+    """A record whose mode line never rises above half the supply draws, with no shading, and
+    its panel says that there was no settling mode; one whose mode has not ended is shaded to
+    the record's end and says so."""
+    path = root / STARTUP.format("1e-06")
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("".join(" ".join(r[:5] + ["0"]) + "\n" for r in rows))
+    (t, (_, vdd, sm)) = datasheet.read_curve(path, 3, "pairs")
+    assert datasheet.settling_mode(t, vdd, sm) is None
+    assert datasheet.mode_words(None, 1e6, "us") == "no settling mode (sm never above vdd/2)"
+    datasheet.curves(root, root / "docs")
+    assert (root / "docs" / "datasheet_startup.png").stat().st_size < datasheet.PNG_MAX_BYTES
+    path.write_text("".join(" ".join(r[:5] + ["1.8" if float(r[0]) >= 14e-6 else "0"]) + "\n"
+                            for r in rows))
+    (t, (_, vdd, sm)) = datasheet.read_curve(path, 3, "pairs")
+    assert datasheet.settling_mode(t, vdd, sm) == pytest.approx((12e-6, None))
+    assert datasheet.mode_words((12e-6, None), 1e6, "us") == (
+        "settling mode from 12 us, not ended in the record")
+    datasheet.curves(root, root / "docs")
 
 
 def test_garbled_tc_log_fails(root):

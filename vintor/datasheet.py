@@ -32,6 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import SimError
+from .measure import last_interval_above
 from .nominal import read_vnom
 from .parse import parse_figures, read_wrdata
 from .parse import read_text as _read_text
@@ -591,12 +592,36 @@ def parse_model_log(path):
     return codes, dict(sorted(temps.items()))
 
 
-def read_curve(path, nvec):
-    """A wrdata file of nvec vectors; a missing or garbled one is an error of the datasheet."""
+def read_curve(path, nvec, layout=None):
+    """A wrdata file of nvec vectors, in the layout that its deck writes ("pairs" or "single
+    scale"; either when None); a missing or garbled one is an error of the datasheet."""
     try:
-        return read_wrdata(path, nvec)
+        return read_wrdata(path, nvec, layout=layout)
     except SimError as exc:
         raise DatasheetError(f"curve file: {exc}") from exc
+
+
+def settling_mode(t, vdd, sm):
+    """The settling mode on a start-up record, as benches/startup_post.py reads it for its
+    mode_us and mode_end_us: the last interval in which the mode line sm stands above half the
+    present supply, v(vdd)/2, as (start, end), end None when the mode has not ended by the
+    record's end; None when sm is never above it."""
+    if not (sm > 0.5 * vdd).any():
+        return None
+    try:
+        return last_interval_above(t, sm, 0.5 * vdd)
+    except SimError as exc:
+        raise DatasheetError(f"start-up record: {exc}") from exc
+
+
+def mode_words(mode, scale, unit):
+    """The settling mode in a start-up panel's title."""
+    if mode is None:
+        return "no settling mode (sm never above vdd/2)"
+    start, end = mode
+    if end is None:
+        return f"settling mode from {start * scale:.3g} {unit}, not ended in the record"
+    return f"settling mode {(end - start) * 1e6:.1f} us"
 
 
 # ---------------------------------------------------------------- curves
@@ -713,18 +738,27 @@ def curves(root, docs, draw=True):
             a.legend()
         _save(plt, fig, docs / made[-1].png)
 
-    # start-up from both supply ramps at typical
+    # start-up from both supply ramps at typical, the settling mode shaded: the deck writes
+    # v(vout) v(vdd) v(sm) in pairs (benches/startup.sp)
     ramps = (("1e-06", 1e6, "us"), ("0.001", 1e3, "ms"))
     files = [spec / "startup" / f"tt_tramp_{r}" / "startup.txt" for r, _, _ in ramps]
-    data = [read_curve(f, 2) for f in files]
-    made.append(Curve("datasheet_startup.png", "Start-up at tt from 1 us and 1 ms supply ramps",
+    data = [read_curve(f, 3, layout="pairs") for f in files]
+    modes = [settling_mode(t, vdd, sm) for t, (_, vdd, sm) in data]
+    made.append(Curve("datasheet_startup.png", "Start-up at tt from 1 us and 1 ms supply ramps, "
+                      "the settling mode shaded (its last interval with the mode line sm above half the "
+                      "supply)",
                       files, src("startup", [f.parent for f in files])))
     if draw:
         plt, fig, axes = _figure(2)
-        for a, (r, scale, unit), (t, (vout, vdd)) in zip(axes, ramps, data):
+        for a, (r, scale, unit), (t, (vout, vdd, _)), mode in zip(axes, ramps, data, modes):
+            if mode is not None:
+                start, end = mode
+                a.axvspan(start * scale, (t[-1] if end is None else end) * scale,
+                          color="tab:green", alpha=0.15, lw=0, label="settling mode")
             a.plot(t * scale, vdd, label="vdd")
             a.plot(t * scale, vout, label="vout")
-            a.set(xlabel=f"time ({unit})", ylabel="V", title=f"{float(r) * scale:g} {unit} ramp")
+            a.set(xlabel=f"time ({unit})", ylabel="V",
+                  title=f"{float(r) * scale:g} {unit} ramp\n{mode_words(mode, scale, unit)}")
             a.grid(True, alpha=0.3)
             a.legend()
         _save(plt, fig, docs / made[-1].png)
@@ -833,7 +867,9 @@ def render(root, rows, verdicts, made, commit):
         "at I1 = 2*I2 (7.3 and 3.65 uA), which brings the amplifier's noise gain down to about 9; "
         "the amplifier's input pair is pfet_01v8_lvt, sized for offset and flicker noise. The "
         "amplifier's bias is taken from Vout, a bleed-and-kick circuit starts the core and then "
-        "lets go, and five static pins trim the PTAT resistor in 32 steps of about 5.1 mV. "
+        "lets go, after which the amplifier's loop runs wider for a bounded time (the settling "
+        "mode, on the mode line sm) and then returns to the low-noise loop, and five static "
+        "pins trim the PTAT resistor in 32 steps of about 5.1 mV. "
         "These are the design's values; the measured figures are in the table below. "
         f"Nominal Vout {vnom:.4f} V, the typical Vout at 27 C and 1.8 V at the code of least box "
         "TC: held in ip/vintor_nominal.spi, from the nominal bench (`make nominal`, through "

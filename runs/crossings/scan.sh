@@ -18,7 +18,7 @@ benches="${*:-startup loop psrr noise hold trimsw}"
 for b in $benches; do
   case $b in
     startup) at=(--at tramp=1e-6,1e-3 --at code=0,16,31) ;;
-    loop) at=(--at cload=10p,50p) ;;
+    loop) at=(--at cload=10p,50p --at mode=0,1) ;;
     psrr) at=(--at code=0,16,31) ;;
     *) at=() ;;
   esac

@@ -76,7 +76,9 @@ sf, 125 C, 1.62 V corner of signoff/vintor_edges.toml, and fixed-seed mismatch w
 Only SIGNOFF PASS is signed off; rows still open stand in `signoff/pending` with their reasons
 (signoff says SIGNOFF OPEN when every failure is listed there). The project's own rows beside
 the specification's (start-up overshoot, supply rejection at 100 kHz and 1 MHz, gain margin,
-noise at every corner and crossing, the tail's headroom at three codes) are in the datasheet;
+noise at every corner and crossing, the tail's headroom at three codes; settling within 40 us,
+the settling mode's end and the step of its return, the loop's margins in the settling mode,
+the tail's and the bias mirror's headroom in both loop modes) are in the datasheet;
 the crossings scan (docs/crossings.md) runs each block's shortest bench at the crossings of the
 specification's ranges, outside CI. The noise steps are in docs/noise.md, the supply paths in
 docs/supply-paths.md, the design-review findings with their tests in docs/review.md.

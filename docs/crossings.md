@@ -9,8 +9,10 @@ Crossings). Each block's shortest bench ran once at the crossings, outside CI:
 - passives against the transistors: ff with R and C high at 1.98 V, ss with R and C low at
   1.62 V, both temperature ends.
 
-Benches: startup (1 us and 1 ms ramps: the function, settle and start-up residual rows), loop
-(10 and 50 pF: pm, the amplifier's gain with its load, the tail's and the pair's Vsd), psrr
+Benches: startup (1 us and 1 ms ramps, codes 0, 16 and 31: the function, settle and start-up
+residual rows, the settling mode's end and the step of its return), loop (10 and 50 pF, in the
+low-noise loop and in the settling mode, the deck's mode 0 and 1: pm and gain margin, the
+amplifier's gain with its load, the tail's and the pair's Vsd, the bias mirror's Vds), psrr
 (codes 0, 16 and 31), noise, hold (the start-up's DC release level and the hold level v* of
 the circuit without it) and trimsw (each trim switch's Ron over its segment). The whole top
 level runs in each: the undrawn blocks on their schematics, the three drawn leaves extracted.
@@ -23,12 +25,36 @@ Command: `make crossings` (runs/crossings/scan.sh), which runs for each bench
     signoff sim runs/crossings/scan.toml BENCH --corner ff_rhigh --samples 0 --at vdd=1.98 --at temp=-40,125 [AT]
     signoff sim runs/crossings/scan.toml BENCH --corner ss_rlow --samples 0 --at vdd=1.62 --at temp=-40,125 [AT]
 
-with AT `--at tramp=1e-6,1e-3` (startup), `--at cload=10p,50p` (loop) or `--at code=0,16,31`
-(psrr), and writes what each printed, with its exit status, to runs/crossings/BENCH.log.
+with AT `--at tramp=1e-6,1e-3 --at code=0,16,31` (startup), `--at cload=10p,50p --at mode=0,1`
+(loop) or `--at code=0,16,31` (psrr), and writes what each printed, with its exit status, to
+runs/crossings/BENCH.log. On signoff/vintor.toml's corners `signoff sim` also runs the rows' own
+parameters (the loop at codes 0, 16 and 31 for the rows tail_vsd_modes and bias_vds); on
+runs/crossings/scan.toml's corners, which hold no row, the loop runs at code 16 only.
 runs/crossings/scan.toml holds the base corners fs, sf, ff_rhigh and ss_rlow on the same leaves
 and decks as signoff/vintor.toml (signoff/vintor.library.toml, signoff/vintor.benches.toml).
 
+The table's columns (runs/crossings/summary.py, from the logs): each cell is the worst figure of
+the case over its runs, and a star marks a miss. Vout (both ends, over the codes; the
+specification's function row), settle us (over both ramps, marked over the project's
+settle_margin, 40 us, under the specification's 50 us), peak mV (the project's vout_peak, 60
+mV), mode step mV and mode end us (over the 1 us ramps only: on the 1 ms ramp the mode ends
+while the supply still ramps, and the figure after it is Vout's approach, not the return's step;
+the project's mode_step, 2 mV, and mode_end, 120 us), residual nA (the specification's
+startup_off), a0 dB, pm deg, gm dB and pair Vsd V (the loop in mode 0; the project's a0_db, 74
+dB, the specification's pm, 50 deg, the project's gm_db, 10 dB, and pair_vsd, 0.15 V), pm wide
+deg and gm wide dB (the loop in mode 1; the project's pm_wide, 50 deg, and gm_db_wide, 10 dB),
+tail Vsd V (the psrr bench's, over codes 0, 16 and 31, shown and not marked: its row tail_vsd
+stands at ss_cold and the sf cold crossing only), bias Vds V (the loop's, least over both modes;
+the project's bias_vds, 0.1 V), PSRR dB (the specification's psrr, 46 dB), PSRR 100k and 1M dB
+(the project's psrr_100k and psrr_1m, 40 and 30 dB), noise uVrms (the project's noise_corners,
+120 uVrms, under the specification's 150), release V and hold margin V (the project's
+release_max, 1.05 V, and hold_margin, 0.05 V), Ron/seg (the project's trimsw_ron, 0.05).
+
 ## The last scan
+
+This table is from the scan before the settling mode, with that scan's columns (settle marked
+against 50 us), and is to be run again: runs/crossings/summary.py refuses its loop log, which
+has no mode.
 
 Run on the circuit of the output's edges and low noise (the start-up whose kick is bounded by a
 bias, the supply-path repairs, the input pair at W = 100 um, the tail at 300/2, the Miller
