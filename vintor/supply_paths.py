@@ -45,7 +45,9 @@ MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
 
 # elements of the amplifier on vdd that move with another device's path: the capacitors that
 # hold the stage-2 cascode's gate pcas to vdd go with the stage-2 source
-GROUPS = {"xcq1": "xm6", "xcq2": "xm6"}
+GROUPS = {"xcq1": "xm6", "xcq2": "xm6",
+          # the anti-windup clamp's injector goes with its pull-up
+          "xmwi": "xmwp"}
 
 # elements of the amplifier that take pbias for another device's gate, and so see pbias as
 # that device's gate sees it: the resistor from pbias to the stage-2 cascode's gate pcas
@@ -60,6 +62,10 @@ KNOWN = {
     "xea.xmt": ("tail", "tail xmt, its Vsg held"),
     "xea.xmcp": ("cascode_bias", "cascode bias xmcp, its Vsg held"),
     "xsw": ("trim_gates", "trim switches' gate buffers (off gates over wells at vout)"),
+    "xea.xmwp": ("anti_windup", "d2's anti-windup clamp: its pull-up xmwp and injector xmwi"),
+    "xea.xmrt": ("stage1_sense_copy", "stage 1's current sense: its copy of the tail, xmrt"),
+    "xea.xmrf": ("stage1_sense_ref", "stage 1's current sense: its reference, xmrf"),
+    "xea.xsbp": ("mode_inverter", "the settling mode's inverter (smb, the n4 switch's gate)"),
     "xsu": ("startup", "start-up"),
 }
 
