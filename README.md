@@ -6,9 +6,13 @@ directly. It is a Kuijk core whose two-stage error amplifier drives both diode-r
 directly, with no mirrors, run at I1 = 2*I2 (7.3 and 3.65 uA) to lower the noise gain to about
 9; a pfet_01v8_lvt input pair sized for offset and flicker; a bias taken from Vout; a
 bleed-and-kick start-up whose kick is bounded by a bias and never pushes into vout; and a 5-bit
-trim of the PTAT resistor, 5.1 mV a step. The loop's crossover (20 to 32 kHz, set by a 45 pF
-MIM Miller capacitor) is the noise band's filter. Supply 1.62 to 1.98 V through 10 ohm, -40 to
-125 C, load 10 to 50 pF + 100 kohm. Nominal Vout is 1.2275 V (docs/nominal.md).
+trim of the PTAT resistor, 5.1 mV a step. The loop's compensation, 98 pF at low frequency (a
+45 pF Miller capacitor and 53 pF through the output-side cascode of stage 1's mirror), puts its
+crossover at 10 to 17 kHz, the noise band's filter. After the start-up's kick lets go, a
+settling mode moves 42 pF of it to the mirror's diode side, where it cancels itself, for 30 to
+70 us: the loop then runs 3.7 times wider and settles, and returns with no step at Vout. Supply
+1.62 to 1.98 V through 10 ohm, -40 to 125 C, load 10 to 50 pF + 100 kohm. Nominal Vout is
+1.2275 V (docs/nominal.md).
 
 ## Block diagram
 
@@ -19,14 +23,16 @@ MIM Miller capacitor) is the noise band's filter. Supply 1.62 to 1.98 V through 
        a ──────────►│(+) lvt pair (vintor_pair) + lvt cascodes   │
        b ──────────►│(-) (gate from the tail), degenerated lvt   ├──┬──► vout, 10-50 pF + 100 kohm
                     │    mirror + nfet cascodes, lvt sink +      │  │
-                    │    limiter, pfet source cascoded (its gate │  │
-                    │    from pbias, filtered to vdd), 45 pF MIM │  │
-                    │    Miller Cc                               │  │
-                    └───────────────────▲────────────────────────┘  │
-                                        │ pbias (5 pF MIM to vdd)   │
-  vintor_startup ── kick (a, pbias) ───►  vintor_bias ◄── Rb ───────┤
-  (bleed; two senses on vout: two lvt     (cascode mirror)          │
-   drops, four nfets on a bleed)                                    │
+                    │    limiter + anti-windup clamp, pfet       │  │
+                    │    source cascoded; 45 pF Miller Cc + Rz,  │  │
+                    │    11 + 42 pF on the cascode's source n4;  │  │
+                    │    sm high: the 42 pF moves to n3          │  │
+                    └────▲──────────────▲────────────────────────┘  │
+                         │ sm (mode)    │ pbias (5 pF MIM to vdd)   │
+  vintor_startup ── sm, kick (a, pbias) ─► vintor_bias ◄── Rb ──────┤
+  (bleed; two senses on vout; the mode's   (cascode mirror)         │
+   RC timer: sm = NOR(k, tc, stv), with                             │
+   stv from vintor_ea: stage 1 short of current)                    │
        ┌────────────────────────────────────────────────────────────┤
        R1 (34 units)                       R2 segments ◄── vintor_trimsw ◄── trim4..trim0
        │                                   R2a (59.75 units)   (gate buffers fed from vdd
