@@ -52,37 +52,35 @@ release_max, 1.05 V, and hold_margin, 0.05 V), Ron/seg (the project's trimsw_ron
 
 ## The last scan
 
-This table is from the scan before the settling mode, with that scan's columns (settle marked
-against 50 us), and is to be run again: runs/crossings/summary.py refuses its loop log, which
-has no mode.
-
-Run on the circuit of the output's edges and low noise (the start-up whose kick is bounded by a
-bias, the supply-path repairs, the input pair at W = 100 um, the tail at 300/2, the Miller
-capacitor at 45 pF, the stage-1 mirror at 256/1), the start-up now at codes 0, 16 and 31 on
-both ramps. Each cell is the worst figure of the case over its ramps, loads and codes (Vout:
-both ends, over the codes); a star marks a miss of the specification's limit or of the
-project's row (residual in nA). Source: schematic of the undrawn blocks with the extracted pnp
-array, resistor row and input pair.
+Run on the circuit with the settling mode (the switched buffer capacitor between the mirror's
+cascode sources, the start-up's timer, the anti-windup clamp on d2 and stage 1's current sense;
+docs/failures/settling-mode.md), `make crossings` on the landing's commit; the loop bench in
+both modes. Each cell is the worst figure of the case over its ramps, loads, codes and modes
+(Vout: both ends, over the codes; the mode's step and end over the 1 us ramps only; pm, gm, a0
+and the pair's Vsd from the low-noise loop, pm wide and gm wide from the settling mode, the bias
+mirror's Vds over both); a star marks a miss of the specification's limit or of the project's
+row (residual in nA; settle against settle_margin's 40 us). Source: schematic of the undrawn
+blocks with the extracted pnp array, resistor row and input pair.
 
 <!-- table: runs/crossings/summary.py -->
-| case | Vout V | settle us | peak mV | residual nA | a0 dB | pm deg | gm dB | tail Vsd V | pair Vsd V | PSRR dB | PSRR 100k dB | PSRR 1M dB | noise uVrms | release V | hold margin V | Ron/seg |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff, R C high, -40 C, 1.98 V | 1.1604 to 1.2828 | 46.6 | 7.3 | 0.00 | 90.4 | 85.3 | 29.0 | 0.692 | 0.180 | 102.2 | 50.8 | 39.0 | 87.0 | 0.935 | 0.323 | 0.023 |
-| ff, R C high, 125 C, 1.98 V | 1.1147 to 1.3246 | 43.4 | 27.3 | 0.13 | 77.7 | 82.3 | 23.8 | 1.282 | 0.217 | 92.8 | 46.3 | 35.4 | 88.3 | 0.913 | 0.508 | 0.029 |
-| ff, R C low, -40 C, 1.62 V | 1.1609 to 1.2826 | 30.9 | 17.4 | 0.00 | 92.1 | 85.0 | 27.9 | 0.320 | 0.194 | 96.1 | 48.8 | 39.8 | 83.7 | 0.919 | 0.323 | 0.031 |
-| ff, R C low, 125 C, 1.62 V | 1.1172 to 1.3262 | 28.6 | 19.6 | 0.13 | 78.7 | 82.2 | 23.8 | 0.906 | 0.234 | 71.3 | 41.2 | 34.6 | 87.1 | 0.929 | 0.547 | 0.038 |
-| fs, -40 C, 1.62 V | 1.1621 to 1.2844 | 41.1 | 47.8 | 0.00 | 89.8 | 84.3 | 27.4 | 0.389 | 0.191 | 105.5 | 47.0 | 37.7 | 66.4 | 0.987 | 0.363 | 0.026 |
-| fs, -40 C, 1.98 V | 1.1621 to 1.2844 | 35.8 | 45.4 | 0.00 | 90.6 | 84.7 | 27.5 | 0.747 | 0.194 | 102.7 | 49.7 | 38.5 | 66.2 | 1.045 | 0.429 | 0.026 |
-| fs, 125 C, 1.62 V | 1.1175 to 1.3273 | 37.2 | 30.5 | 0.10 | 66.9 * | 81.3 | 22.7 | 0.976 | 0.212 | 58.7 | 40.5 | 33.4 | 76.6 | 0.979 | 0.484 | 0.032 |
-| fs, 125 C, 1.98 V | 1.1176 to 1.3274 | 33.4 | 34.6 | 0.10 | 67.0 * | 81.8 | 22.9 | 1.335 | 0.212 | 74.4 | 45.2 | 35.0 | 76.0 | 1.039 | 0.564 | 0.032 |
-| sf, -40 C, 1.62 V | 1.1601 to 1.2806 | 36.2 | 0.0 | 0.00 | 92.1 | 85.4 | 29.3 | 0.105 | 0.172 | 73.3 | 44.0 | 35.3 | 108.8 | 0.901 | 0.305 | 0.038 |
-| sf, -40 C, 1.98 V | 1.1601 to 1.2806 | 31.1 | 0.1 | 0.00 | 92.9 | 85.8 | 28.8 | 0.463 | 0.173 | 101.0 | 51.9 | 42.0 | 108.9 | 0.939 | 0.343 | 0.038 |
-| sf, 125 C, 1.62 V | 1.1160 to 1.3233 | 33.8 | 18.5 | 0.14 | 80.8 | 82.6 | 25.0 | 0.691 | 0.215 | 95.6 | 42.1 | 35.7 | 105.4 | 0.909 | 0.527 | 0.040 |
-| sf, 125 C, 1.98 V | 1.1160 to 1.3233 | 29.6 | 21.3 | 0.14 | 81.5 | 82.9 | 25.1 | 1.050 | 0.217 | 106.1 | 48.0 | 37.3 | 105.2 | 0.965 | 0.595 | 0.040 |
-| ss, R C high, -40 C, 1.98 V | 1.1626 to 1.2841 | 39.7 | 0.1 | 0.00 | 90.7 | 85.0 | 29.3 | 0.523 | 0.170 | 105.0 | 49.9 | 39.5 | 73.7 | 1.013 | 0.393 | 0.031 |
-| ss, R C high, 125 C, 1.98 V | 1.1173 to 1.3261 | 38.2 | 35.3 | 0.11 | 85.0 | 82.0 | 24.2 | 1.112 | 0.213 | 98.5 | 45.5 | 35.7 | 79.4 | 1.027 | 0.552 | 0.034 |
-| ss, R C low, -40 C, 1.62 V | 1.1635 to 1.2840 | 26.6 | 0.0 | 0.00 | 92.4 | 84.7 | 28.4 | 0.152 | 0.183 | 82.8 | 50.0 | 38.7 | 71.5 | 1.017 | 0.417 | 0.041 |
-| ss, R C low, 125 C, 1.62 V | 1.1203 to 1.3278 | 25.2 | 24.9 | 0.11 | 86.8 | 81.8 | 24.5 | 0.737 | 0.230 | 94.9 | 40.7 | 35.1 | 79.2 | 1.045 | 0.601 | 0.046 |
+| case | Vout V | settle us | peak mV | mode step mV | mode end us | residual nA | a0 dB | pm deg | gm dB | pm wide deg | gm wide dB | tail Vsd V | pair Vsd V | bias Vds V | PSRR dB | PSRR 100k dB | PSRR 1M dB | noise uVrms | release V | hold margin V | Ron/seg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff, R C high, -40 C, 1.98 V | 1.1604 to 1.2828 | 27.6 | 5.4 | 0.50 | 68.0 | 0.00 | 90.4 | 86.9 | 28.4 | 76.2 | 16.0 | 0.692 | 0.180 | 0.317 | 102.2 | 54.0 | 38.4 | 77.6 | 0.935 | 0.241 | 0.023 |
+| ff, R C high, 125 C, 1.98 V | 1.1147 to 1.3247 | 27.2 | 12.6 | 0.38 | 93.9 | 0.13 | 77.7 | 85.2 | 24.8 | 69.6 | 14.5 | 1.282 | 0.217 | 0.361 | 93.1 | 49.5 | 35.9 | 73.8 | 0.913 | 0.438 | 0.029 |
+| ff, R C low, -40 C, 1.62 V | 1.1609 to 1.2826 | 20.0 | 3.2 | 0.25 | 40.9 | 0.00 | 91.0 | 86.9 | 28.3 | 72.2 | 15.8 | 0.320 | 0.189 | 0.173 | 96.1 | 52.2 | 39.5 | 74.1 | 0.919 | 0.256 | 0.031 |
+| ff, R C low, 125 C, 1.62 V | 1.1173 to 1.3262 | 19.8 | 12.4 | 0.31 | 55.0 | 0.13 | 77.4 | 84.9 | 25.0 | 65.5 | 14.1 | 0.906 | 0.224 | 0.311 | 71.4 | 45.1 | 35.3 | 72.6 | 0.929 | 0.528 | 0.038 |
+| fs, -40 C, 1.62 V | 1.1621 to 1.2844 | 27.6 | 6.4 | 0.39 | 57.4 | 0.00 | 89.7 | 86.5 | 27.3 | 70.5 | 17.9 | 0.389 | 0.191 | 0.255 | 104.8 | 50.3 | 37.4 | 55.5 | 0.987 | 0.285 | 0.026 |
+| fs, -40 C, 1.98 V | 1.1621 to 1.2844 | 23.0 | 9.1 | 0.45 | 57.3 | 0.00 | 90.5 | 86.6 | 27.4 | 71.9 | 17.2 | 0.747 | 0.193 | 0.296 | 102.3 | 53.0 | 38.2 | 55.5 | 1.045 | 0.347 | 0.026 |
+| fs, 125 C, 1.62 V | 1.1175 to 1.3273 | 28.2 | 12.1 | 0.40 | 76.5 | 0.10 | 66.9 * | 84.9 | 24.1 | 65.5 | 15.5 | 0.976 | 0.212 | 0.336 | 58.7 | 44.5 | 33.3 | 59.5 | 0.979 | 0.437 | 0.032 |
+| fs, 125 C, 1.98 V | 1.1176 to 1.3274 | 25.9 | 12.5 | 0.33 | 79.8 | 0.10 | 67.0 * | 85.1 | 24.3 | 66.6 | 15.0 | 1.335 | 0.212 | 0.339 | 74.4 | 48.7 | 35.0 | 59.2 | 1.039 | 0.517 | 0.032 |
+| sf, -40 C, 1.62 V | 1.1601 to 1.2806 | 24.0 | 1.1 | 0.29 | 48.2 | 0.00 | 92.1 | 86.9 | 29.5 | 77.1 | 13.4 | 0.105 | 0.172 | 0.146 | 73.3 | 41.3 | 32.3 | 99.7 | 0.901 | 0.230 | 0.038 |
+| sf, -40 C, 1.98 V | 1.1601 to 1.2806 | 19.7 | 0.5 | 0.33 | 48.9 | 0.00 | 92.8 | 87.1 | 29.4 | 78.7 | 11.7 | 0.463 | 0.173 | 0.317 | 101.0 | 55.3 | 41.0 | 99.9 | 0.939 | 0.272 | 0.038 |
+| sf, 125 C, 1.62 V | 1.1160 to 1.3233 | 23.1 | 13.5 | 0.38 | 63.4 | 0.14 | 80.8 | 85.3 | 25.7 | 69.6 | 13.4 | 0.691 | 0.215 | 0.357 | 95.9 | 46.0 | 35.1 | 92.6 | 0.909 | 0.504 | 0.040 |
+| sf, 125 C, 1.98 V | 1.1160 to 1.3233 | 21.4 | 14.6 | 0.52 | 68.6 | 0.14 | 81.5 | 85.5 | 25.8 | 70.6 | 12.7 | 1.050 | 0.217 | 0.360 | 107.0 | 51.0 | 36.3 | 92.5 | 0.965 | 0.572 | 0.040 |
+| ss, R C high, -40 C, 1.98 V | 1.1626 to 1.2841 | 25.8 | 1.2 | 0.25 | 64.5 | 0.00 | 89.4 | 86.7 | 28.6 | 75.5 | 14.9 | 0.523 | 0.165 | 0.275 | 105.0 | 53.6 | 38.5 | 64.0 | 1.013 | 0.307 | 0.031 |
+| ss, R C high, 125 C, 1.98 V | 1.1173 to 1.3261 | 28.7 | 17.3 | 0.44 | 90.2 | 0.11 | 82.9 | 84.3 | 24.5 | 66.4 | 14.5 | 1.112 | 0.204 | 0.302 | 99.0 | 48.9 | 35.7 | 64.0 | 1.027 | 0.505 | 0.034 |
+| ss, R C low, -40 C, 1.62 V | 1.1635 to 1.2840 | 19.3 | 2.6 | 0.23 | 40.7 | 0.00 | 92.4 | 86.7 | 28.7 | 72.4 | 15.2 | 0.152 | 0.183 | 0.192 | 82.8 | 57.8 | 38.0 | 61.7 | 1.017 | 0.342 | 0.041 |
+| ss, R C low, 125 C, 1.62 V | 1.1203 to 1.3278 | 21.6 | 15.1 | 0.33 | 54.0 | 0.11 | 86.8 | 85.1 | 25.6 | 65.9 | 14.2 | 0.737 | 0.230 | 0.335 | 95.2 | 44.7 | 35.8 | 63.9 | 1.045 | 0.581 | 0.046 |
 <!-- end of table -->
 
 ## What missed, and where it stands
@@ -107,15 +105,21 @@ sf_cold_low, fs_cold_high, ss_rlow_hot) with the rows they missed at the specifi
 0.15 V), release_max and trimsw_ron; the fault tests/faults/vcp_from_ground.patch must fail its
 pair_vsd row.
 
-Noticed and left as they are: noise is highest at sf, -40 C (108.9 uVrms) and sf, 125 C
-(105.4), under the project's 120 uVrms (docs/noise.md). The PSRR at 100 kHz has less than 1 dB
-over its 40 dB bar at fs, 125 C, 1.62 V (40.5 dB) and ss with R and C low, 125 C, 1.62 V
-(40.7 dB), both at code 31: above the crossover the off trim switches and the stage-2 source's
-drain reach vout through the Miller capacitor's integration, and 45 pF is what the settling
-leaves. The settling has 3.4 us under its 50 us bar at ff with R and C high, -40 C, 1.98 V
-(46.6 us). On a 1 us ramp the kick lets go at up to 1.08 V at the hot cases (fs, 125 C, 1.98 V and ss
-with R and C low, 125 C, 1.62 V: the sense lags the fast rise), above the DC level that the
-window rows hold; Vout does not pass its final value on those ramps. The row function_tt
+Noticed and left as they are: noise is highest at sf, -40 C (99.9 uVrms at 1.98 V, 99.7 at
+1.62 V), just under the plan's 100 uVrms for this step and under the project's 120 (docs/noise.md;
+108.9 before the settling mode's compensation). The PSRR at 100 kHz keeps 1.3 dB over its 40 dB
+bar at sf, -40 C, 1.62 V, code 31 (41.3 dB): the tail's path through the capacitors on n4
+(docs/failures/settling-mode.md). The settling mode's gain margin is 11.7 dB at sf, -40 C,
+1.98 V, under the plan's 12 dB and over the row's 10 dB. Settling is at most 28.7 us over the
+crossings (ss with R and C high, 125 C, 1.98 V), under settle_margin's 40 us and the plan's
+30 us; the slowest cases of the 105-case scan of the settling note are corners of
+signoff/vintor_edges.toml. On a 1 us ramp the kick lets go at up to 1.08 V at the hot cases (fs,
+125 C, 1.98 V and ss with R and C low, 125 C, 1.62 V: the sense lags the fast rise), above the
+DC level that the window rows hold; over both ramps Vout passes its final value by at most
+17.3 mV (ss with R and C high, 125 C, 1.98 V). The rows mode_step and mode_end, set on the 1 us ramp, are judged by `signoff sim` at
+the 1 ms ramp too in the scan's start-up runs on signoff/vintor.toml's ss_cold and ff_cold
+corners, where the mode ends while the supply still ramps (the startup runs' exit 1); those
+verdicts are not findings. The row function_tt
 (the nominal's window, 1.18 to 1.26 V) is judged by `signoff sim` at codes 0 and 31 too in the
 start-up runs on signoff/vintor.toml's corners, where the trim sets Vout outside that window by
 design (the startup runs' exit 1); those verdicts are not findings either. The row release_ss_cold, set for ss_cold at its own -40 C and

@@ -114,6 +114,43 @@ times higher; docs/failures/psrr-100k-sf-cold-tail.md). Its flicker rises with t
 area. Noise deck: 79.5 uVrms at tt (78.9 before), 73.8 to 86.8 at the five corners, at most
 108.9 at the crossings (sf, -40 C, 1.98 V; crossings scan, docs/crossings.md).
 
+## Step 5: the settling mode frees the compensation (45 to 98 pF at low frequency)
+
+Lever: the loop's crossover, now that settling no longer rests on it (docs/failures/settling-mode.md):
+the compensation at low frequency from the 45 pF Miller capacitor alone to 98 pF (the same
+Miller capacitor and 53 pF on the output-side cascode's source n4, of which 42 pF moves to n3
+while the settling mode is on), 2.18 times, the crossover at tt from 28 to 13 kHz (model's
+beta fu, 28.2 to 12.7 kHz).
+
+Predicted, before the circuit changed: the lever table of `make budget CORNER=tt` and of `make
+budget CONFIG=signoff/vintor_edges.toml CORNER=sf_hot_low` on the circuit of commit 3bb1031
+(model, uVrms), Cc x 2, the nearest step:
+
+| corner | before: model / noise deck | predicted, model, Cc x 2 | after: noise deck | after: model |
+|---|---|---|---|---|
+| tt | 79.9 / 79.5 | 68.7 | 67.8 | 68.1 |
+| sf, 125 C, 1.62 V | 106.4 / 105.4 | 93.7 | 92.6 | 93.3 |
+
+The split after the step, model at tt: pnp shot 9.8, pnp flicker 54.9, resistor thermal 20.1,
+amplifier white 32.4, amplifier flicker 9.0 uVrms (before: 13.7, 57.7, 28.1, 44.6, 9.5).
+Simulated, noise deck (whole runs of the landing, schematic of the undrawn blocks with the drawn
+leaves extracted): 67.8 uVrms at tt (the stretch row, 80, met by 12.2), at most 74.2 at the five
+corners (was 86.8), 92.6 at sf, 125 C, 1.62 V, at most 99.7 over signoff/vintor_cross.toml's
+corners (sf, -40 C, 1.62 V), 99.9 at worst over the crossings scan (sf, -40 C, 1.98 V; was
+108.9): the targets of the settling work (70 uVrms at tt, 100 at every corner and crossing) met, the second by
+0.1 uVrms.
+
+What else moved (same runs): settling after a 1 us ramp 43.7 to 30.8 us at the five corners
+(the mode's work, not this step's); PSRR at 100 kHz at least 45.1 dB at the five corners (was
+41.1) and 41.3 dB at the sf cold crossing (was 44.0; the capacitors on n4 take some of the
+mirror's copy of the tail's supply path, docs/failures/settling-mode.md); PSRR at 1 MHz at
+least 33.8 dB at the five corners (34.4), 32.3 dB at the crossings (33.4); gain margin at least
+24.1 dB in the low-noise loop (22.7); the peak on 1 ms ramps 44.6 to 17.1 mV at the five corners
+with the anti-windup clamp that the larger compensation needed. Area: the capacitors on n4 and
+n3 and the timer's add 23,100 um^2 of stacked MIM footprint (11.2 pF on 2,809 um^2, 42.0 pF on
+10,506, the 19.5 pF dummy on 4,872, the timer's 19.6 pF on 4,900) beside the Miller
+capacitor's 11,088 um^2; the macro's target is 0.1 mm^2 (architecture, Low noise).
+
 ## Where it ends
 
 `make budget CORNER=tt` and `make budget CONFIG=signoff/vintor_edges.toml CORNER=sf_hot_low` on
@@ -122,22 +159,21 @@ plan targets from architecture, Low noise):
 
 | source | plan target at tt | model, tt | model, sf, 125 C, 1.62 V |
 |---|---|---|---|
-| pnp shot | 20 | 13.7 | 16.8 |
-| pnp flicker | 50 | 57.7 | 84.0 |
-| resistor thermal | 38 | 28.1 | 34.5 |
-| amplifier white | 35 | 44.6 | 51.8 |
-| amplifier flicker | 10 | 9.5 | 9.7 |
-| total, in quadrature | 77 | 79.9 | 106.4 |
-| noise deck (.noise) | - | 79.5 | 105.4 |
+| pnp shot | 20 | 9.8 | 12.1 |
+| pnp flicker | 50 | 54.9 | 80.0 |
+| resistor thermal | 38 | 20.1 | 24.9 |
+| amplifier white | 35 | 32.4 | 38.1 |
+| amplifier flicker | 10 | 9.0 | 9.2 |
+| total, in quadrature | 77 | 68.1 | 93.3 |
+| noise deck (.noise) | - | 67.8 | 92.6 |
 
-The loop's bandwidth (beta fu) in the model: 28.2 kHz at tt, 30.6 kHz at sf, 125 C, 1.62 V.
-Met: the stretch row (at most 80 uVrms at tt: 79.5, noise deck) and the project's row
-noise_corners (at most 120 at every corner and crossing: 108.9 at worst, the sf hot corner of
-signoff/vintor_edges.toml 105.4). Not met: the plan's split, where the pnp's flicker (57.7
-against 50) and the amplifier's white noise (44.6 against 35) stand over their targets; the
-plan's total of 77 uVrms (79.9 in the model). The levers left, with their costs: the current
-ratio I1/I2 (every core source, the pnp's flicker included; the resistor row redrawn and the
-tail's headroom at sf cold), and a crossover lower again (Cc), which the settling bar (50 us)
-and the supply rejection at 100 kHz at the hot, low-supply corners (40.5 dB at fs, 125 C,
-1.62 V, code 31) now hold in place. The supply current at tt stays under the plan's 57 uA (iq
-row, datasheet).
+The loop's bandwidth (beta fu) in the model: 12.7 kHz at tt, 14.0 kHz at sf, 125 C, 1.62 V.
+Met: the stretch row (at most 80 uVrms at tt: 67.8, noise deck), the project's row
+noise_corners (at most 120 at every corner and crossing: 99.7 at worst in the configurations)
+and the targets of the settling work (70 at tt, 100 everywhere: 99.9 at worst over the
+crossings scan). Not met: the plan's split, where the pnp's flicker stands over its 50 (54.9 at
+tt, 80.0 at sf, 125 C); it is the next step's (the pnp array four times larger, architecture,
+Curvature correction, the trim's switches and the pnp array). The levers left, with their
+costs: the current ratio I1/I2, the pnp array, and a crossover lower again, which the supply
+rejection at 100 kHz at the sf cold crossing (41.3 dB, code 31) and the peak on 1 ms ramps now
+hold in place. The supply current at tt stays under the plan's 57 uA (iq row, 47.2 uA).
