@@ -7,7 +7,7 @@
 * offset); nothing goes into vout itself. Once released the cell draws 0.6 to 1.2 uA and leaves
 * at most 0.05 nA in a and 0.08 nA in vout and pbias (rows startup_off_a, startup_off_vp).
 * The timer: k resets a kit RC while the kick is on; sm = k NOR tc is high, the amplifier's
-* settling mode, from the release until tc crosses the NOR's threshold, 30 to 70 us later.
+* settling mode, from the release until tc crosses the NOR's threshold, 26 to 79 us later.
 * History: docs/failures/startup-*.md, docs/failures/release-window-at-crossings.md,
 * docs/failures/settling-mode.md.
 .subckt vintor_startup vdd vss vout a pbias sm stv

@@ -9,8 +9,9 @@ bleed-and-kick start-up whose kick is bounded by a bias and never pushes into vo
 trim of the PTAT resistor, 5.1 mV a step. The loop's compensation, 98 pF at low frequency (a
 45 pF Miller capacitor and 53 pF through the output-side cascode of stage 1's mirror), puts its
 crossover at 10 to 17 kHz, the noise band's filter. After the start-up's kick lets go, a
-settling mode moves 42 pF of it to the mirror's diode side, where it cancels itself, for 30 to
-70 us: the loop then runs 3.7 times wider and settles, and returns with no step at Vout. Supply
+settling mode moves 42 pF of it to the mirror's diode side, where it cancels itself, for 26 to
+79 us: the loop then runs 3.7 times wider and settles, and returns with at most 0.45 mV at Vout
+(docs/failures/settling-mode.md). Supply
 1.62 to 1.98 V through 10 ohm, -40 to 125 C, load 10 to 50 pF + 100 kohm. Nominal Vout is
 1.2275 V (docs/nominal.md).
 
@@ -137,20 +138,21 @@ other blocks on their schematics):
 
 | corner | model_match, mV (bar 2) | model box TC, ppm/C | circuit box TC (tc bench), ppm/C | model noise, uVrms | .noise total (noise deck), uVrms |
 |---|---|---|---|---|---|
-| tt | 0.067 | 19.1 | 19.4 | 79.9 | 79.5 |
-| ss_cold | 0.066 | 21.1 | 21.4 | 74.2 | 73.8 |
-| ff_hot | 0.045 | 20.5 | 20.3 | 87.6 | 86.8 |
+| tt | 0.065 | 19.1 | 19.3 | 68.1 | 67.8 |
+| ss_cold | 0.064 | 21.1 | 21.3 | 64.3 | 64.0 |
+| ff_hot | 0.043 | 20.5 | 20.3 | 73.0 | 72.5 |
 
 The model's noise passes each source through the loop's closed-loop response, with the
-amplifier's open-loop gain measured in its load, so the Miller capacitor's filter is in it; its
+amplifier's open-loop gain measured in its load (the low-noise loop's), so the compensation's
+filter is in it; its
 trim transfer falls within 0.04 mV of the circuit's over the 32 codes at 27 C at tt (model
 bench). `make budget CORNER=tt` prints the error terms, the noise split and a lever table (the
 Miller capacitor k times its own) beside the noise deck's total (docs/budget_tt.md from the
 whole run's files); `make budget CONFIG=signoff/vintor_edges.toml CORNER=sf_hot_low` does the
 same at sf, 125 C, 1.62 V (docs/noise.md). Against the plan's targets (architecture, Budgets)
 the budget at tt shows the switches' Ron drift over them (10.3 ppm/C, 2.8 mV over the range,
-plan 0.5 mV) and, in the noise split, the pnp's flicker (57.7 uVrms, plan 50) and the
-amplifier's white noise (44.6 uVrms, plan 35); the rows they serve hold.
+plan 0.5 mV) and, in the noise split, the pnp's flicker (54.9 uVrms, plan 50); the rows they
+serve hold. The noise steps, the settling mode's among them, are in docs/noise.md.
 
 `make mc-long` runs the long yield run (runs/mc-long/record.md, model): at tt, ss_cold and
 ff_hot each of 10,000 samples, drawn with the amplifier's offset and its drift over temperature

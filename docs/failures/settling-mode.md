@@ -98,6 +98,6 @@ at ss with R low, -40 C it goes high below about 1.48 V.
 The kick phase is as before (release at about 16 us at ss_cold, 19 us at ff with R high, cold:
 the larger compensation slows the climb before the release by 3 to 4 us); the mode then closes
 the last 0.28 to 0.39 V with a time constant of about 4 us, settled 31 to 33 us after the ramp
-at the slowest cases, and returns to the low-noise loop 30 to 70 us after the release, inside
+at the slowest cases, and returns to the low-noise loop 26 to 79 us after the release (crossings scan), inside
 the 0.5% band. Settling at most 32.7 us over the 105 cases of the scan above (ff with R and C
 high, -40 C, 1.62 V, code 31), noise 67.8 uVrms at tt (noise bench; 79.5 before).
