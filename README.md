@@ -59,27 +59,29 @@ configuration, with its curves, is in docs/datasheet.md.
 <!-- results: written by vintor/datasheet.py (make datasheet) from the whole runs, held by make datasheet-check; do not edit by hand -->
 | Row | What it is | Figure | Bar | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|
-| vout_trim | Vout minus nominal at 27 C after trim at 1.8 V, each mismatch sample, 1.62 to 1.98 V | 2.907 mV | at least -6, at most 6 mV | ff_hot sample 27 | schematic, with the drawn leaves extracted | met |
-| tc_corner | Box-method TC after trim, -40 to 125 C, at each corner | 21.41 ppm/C | at most 40 ppm/C | ss_cold | schematic, with the drawn leaves extracted | met |
-| tc_mismatch | Box-method TC after trim, -40 to 125 C, on trimmed mismatch samples at typical | 40.05 ppm/C | at most 60 ppm/C | tt sample 8 | schematic, with the drawn leaves extracted | met |
-| noise | Output noise integrated from 10 Hz to 100 kHz | 86.85 uVrms | at most 150 uVrms | ff_hot | schematic, with the drawn leaves extracted | met |
-| psrr | PSRR at DC, supply fed through 10 ohm, at trim codes 0, 16 and 31 | 86.46 dB | at least 46 dB | ss_cold code=31 | schematic, with the drawn leaves extracted | met |
-| pm | Loop phase margin by double injection, 10 and 50 pF of load | 81.48 deg | at least 50 deg | ss_hot cload=50p | schematic, with the drawn leaves extracted | met |
-| settle | Settling to within 0.5% after the end of a 1 us supply ramp | 43.67 us | at most 50 us | ss_cold tramp=1e-06 | schematic, with the drawn leaves extracted | met |
-| iq | Supply current excluding the load, typical, 1.8 V, 27 C | 46.88 uA | at most 60 uA | tt | schematic, with the drawn leaves extracted | met |
+| vout_trim | Vout minus nominal at 27 C after trim at 1.8 V, each mismatch sample, 1.62 to 1.98 V | -2.92 mV | at least -6, at most 6 mV | ff_hot sample 27 | schematic, with the drawn leaves extracted | met |
+| tc_corner | Box-method TC after trim, -40 to 125 C, at each corner | 21.34 ppm/C | at most 40 ppm/C | ss_cold | schematic, with the drawn leaves extracted | met |
+| tc_mismatch | Box-method TC after trim, -40 to 125 C, on trimmed mismatch samples at typical | 40.45 ppm/C | at most 60 ppm/C | tt sample 8 | schematic, with the drawn leaves extracted | met |
+| noise | Output noise integrated from 10 Hz to 100 kHz | 74.17 uVrms | at most 150 uVrms | ff_cold | schematic, with the drawn leaves extracted | met |
+| psrr | PSRR at DC, supply fed through 10 ohm, at trim codes 0, 16 and 31 | 86.45 dB | at least 46 dB | ss_cold code=31 | schematic, with the drawn leaves extracted | met |
+| pm | Loop phase margin by double injection, 10 and 50 pF of load | 84.77 deg | at least 50 deg | ss_hot cload=50p | schematic, with the drawn leaves extracted | met |
+| settle | Settling to within 0.5% after the end of a 1 us supply ramp | 30.78 us | at most 50 us | ss_cold tramp=1e-06 | schematic, with the drawn leaves extracted | met |
+| iq | Supply current excluding the load, typical, 1.8 V, 27 C | 47.19 uA | at most 60 uA | tt | schematic, with the drawn leaves extracted | met |
 | function_tt | The whole circuit powers up from a 1 us ramp and holds Vout at typical, untrimmed mid-code | 1.227 V | at least 1.18, at most 1.26 V | tt tramp=1e-06 | schematic, with the drawn leaves extracted | met |
 | function | The whole circuit powers up from 1 us and 1 ms ramps and holds Vout within the trim range at every corner | 1.227 V | at least 1.1, at most 1.34 V | tt tramp=1e-06 | schematic, with the drawn leaves extracted | met |
 | fb_margin | Negative feedback through D2's leg over positive feedback through D1's leg, at DC | 3.252 ratio | at least 2 ratio | ff_hot cload=10p | schematic, with the drawn leaves extracted | met |
 | startup_off | Current that the start-up circuit still injects into the core and bias once started | 0.0001322 uA | at most 0.1 uA | ff_hot tramp=1e-06 | schematic, with the drawn leaves extracted | met |
 | startup_mc | The whole circuit powers up from 1 us and 1 ms ramps on every mismatch sample at the cold corners | 1.228 V | at least 1.1, at most 1.34 V | ss_cold tramp=1e-06 sample 3 | schematic, with the drawn leaves extracted | met |
-| model_match | Largest difference of the model's Vout(T) from the simulated one, -40 to 125 C | 0.06713 mV | at most 2 mV | tt | model vs. circuit (schematic, with the drawn leaves extracted) | met |
-| tc_stretch | Stretch: box-method TC after trim at each corner | 21.41 ppm/C | at most 20 ppm/C | ss_cold | schematic, with the drawn leaves extracted | not met (stretch, gates nothing) |
-| noise_stretch | Stretch: output noise 10 Hz to 100 kHz at typical | 79.48 uVrms | at most 80 uVrms | tt | schematic, with the drawn leaves extracted | met (stretch, gates nothing) |
+| model_match | Largest difference of the model's Vout(T) from the simulated one, -40 to 125 C | 0.06491 mV | at most 2 mV | tt | model vs. circuit (schematic, with the drawn leaves extracted) | met |
+| tc_stretch | Stretch: box-method TC after trim at each corner | 21.34 ppm/C | at most 20 ppm/C | ss_cold | schematic, with the drawn leaves extracted | not met (stretch, gates nothing) |
+| noise_stretch | Stretch: output noise 10 Hz to 100 kHz at typical | 67.81 uVrms | at most 80 uVrms | tt | schematic, with the drawn leaves extracted | met (stretch, gates nothing) |
 <!-- end of results -->
 
 Five locked corners (tt 1.8 V 27 C; ss 1.62 V -40 C and 125 C with high R and C; ff 1.98 V
 -40 C and 125 C with low R and C), the five crossing corners of signoff/vintor_cross.toml, the
-sf, 125 C, 1.62 V corner of signoff/vintor_edges.toml, and fixed-seed mismatch where a row asks.
+three edge corners of signoff/vintor_edges.toml (sf, 125 C, 1.62 V, where the noise is worst;
+ff with R and C high at 1.62 V, -40 C and 0 C, where settling is slowest), and fixed-seed
+mismatch where a row asks.
 Only SIGNOFF PASS is signed off; rows still open stand in `signoff/pending` with their reasons
 (signoff says SIGNOFF OPEN when every failure is listed there). The project's own rows beside
 the specification's (start-up overshoot, supply rejection at 100 kHz and 1 MHz, gain margin,
