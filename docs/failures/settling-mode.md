@@ -56,8 +56,9 @@ diode-side cascode's source n3: its current then reaches d2 through the mirror w
 opposite sign and cancels itself and the fixed one, 14 pF in all, the crossover 3.7 times
 higher (loop bench, mode 1: 39 to 92 kHz over the corners). n3 and n4 are both low-impedance
 nodes within 1 mV of each other (0.4 to 0.8 mV, loop bench's operating point), so the move back
-carries no charge step: the mode's return leaves 0.1 to 0.4 mV at vout (startup bench,
-mode_step_mv). The mode starts at the kick's release, not at power-up (item 5), and ends when
+carries no charge step: the mode's return leaves at most 0.45 mV at vout at the corners and on
+the cold corners' mismatch samples, 0.52 mV over the crossings (startup bench, mode_step_mv;
+whole runs of the landing and the crossings scan). The mode starts at the kick's release, not at power-up (item 5), and ends when
 the start-up's RC timer (about 3.2 Mohm into 19.6 pF) crosses its NOR gate's threshold, 30 to
 70 us later. The fixed 11.2 pF keeps the mode's gain margin: without it the cancellation has only
 the mirror's path against the Miller capacitor (6 to 9.5 dB at 10 pF, loop bench, mode 1).
@@ -68,7 +69,7 @@ n4 and 22.5 pF of Miller capacitor, psrr_100k there read 36.1 dB at code 31; wit
 The capacitors on n4 take part of the mirror's output current at 100 kHz that the diode side
 keeps; a dummy capacitor at n3 (19.5 pF to vss) loads the diode side alike. A dummy as large
 as the capacitors on n4 (67.5 pF) gave 44.3 dB at 100 kHz but 28.9 dB at 1 MHz (psrr_1m bar
-30 dB); at 19.5 pF, 41.3 and 32.5 dB.
+30 dB); at 19.5 pF, 41.3 and 32.3 dB (whole run of signoff/vintor_cross.toml).
 
 ## Two slips that the mode brought with it, and their fixes
 
@@ -98,6 +99,18 @@ at ss with R low, -40 C it goes high below about 1.48 V.
 The kick phase is as before (release at about 16 us at ss_cold, 19 us at ff with R high, cold:
 the larger compensation slows the climb before the release by 3 to 4 us); the mode then closes
 the last 0.28 to 0.39 V with a time constant of about 4 us, settled 31 to 33 us after the ramp
-at the slowest cases, and returns to the low-noise loop 26 to 79 us after the release (crossings scan), inside
-the 0.5% band. Settling at most 32.7 us over the 105 cases of the scan above (ff with R and C
-high, -40 C, 1.62 V, code 31), noise 67.8 uVrms at tt (noise bench; 79.5 before).
+at the slowest cases, and returns to the low-noise loop 26 to 79 us after the release
+(crossings scan), inside the 0.5% band. Settling at most 32.7 us over the 105 cases of the scan
+above (ff with R and C high, -40 C, 1.62 V, code 31; the corner ff_rhigh_cold_low of
+signoff/vintor_edges.toml), 30.8 us at the five corners (was 43.7), 28.7 us over the crossings
+scan; noise 67.8 uVrms at tt (noise deck; 79.5 before).
+
+## What the mode brings under a slip
+
+With the first circuit's kick into vout put back (the planted fault
+tests/faults/startup_vout_kick_by_vdd.patch), the kick chatters at its release level on the
+1 us ramps and the circuit does not start at 12 of 15 cases: each release starts the mode and
+each re-kick ends it, and the release has no hysteresis. On the circuit as it is, the 1 ms ramp
+at ss with R low, -40 C, 1.62 V showed k fall, rise and fall again within 2 us before the
+release held; no case of the scans or of the mismatch rows stayed in such a chatter. A release
+with hysteresis is not built.
