@@ -12,9 +12,9 @@ PYTHON  ?= python3
 SIM_CORNER := $(if $(filter ss ff,$(CORNER)),$(CORNER)_cold,$(CORNER))
 AT_ARG := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-# every configuration in signoff/ (the include files, *.limits.toml, *.library.toml and
-# *.benches.toml, are parts of them, not configurations)
-CONFIGS := $(sort $(filter-out %.limits.toml %.library.toml %.benches.toml,$(wildcard signoff/*.toml)))
+# every configuration in signoff/ (the include files, *.limits.toml, *.library.toml,
+# *.benches.toml and *.rows.toml, are parts of them, not configurations)
+CONFIGS := $(sort $(filter-out %.limits.toml %.library.toml %.benches.toml %.rows.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: sim trim tc pnp nominal test budget layout layout-png signoff mc-long datasheet res \
 	crossings datasheet-check psrr-paths deps

@@ -40,7 +40,7 @@ from .parse import read_text as _read_text
 DATASHEET = Path("docs/datasheet.md")
 LOCKED = Path("signoff/vintor.limits.toml")
 TOP = "vintor"  # the configuration of the whole circuit, which holds the locked rows
-PARTS = (".limits.toml", ".library.toml", ".benches.toml")  # parts of configurations
+PARTS = (".limits.toml", ".library.toml", ".benches.toml", ".rows.toml")  # parts of configurations
 COMMIT_PATHS = ("ip", "layout", "benches", "signoff", "vintor")
 TOLERANCE = 0.01  # a figure may move by 1% of the committed one (design review, D5)
 PNG_MAX_BYTES = 60_000

@@ -186,7 +186,8 @@ Quick start, on a fresh clone (the tools under "Tools the project needs" on the 
    leaves into `build/layout/` (layout/core.py) if they are missing or older than their script.
 2. `make test`: the README's test command and what CI runs, the whole sign-off: `make deps`,
    the leaves drawn again from source (`make layout`), pytest, `make signoff`, then
-   `make datasheet-check`. About 15 minutes on 8 cores.
+   `make datasheet-check`. About 25 minutes on 8 cores (the whole runs of the settling mode's
+   landing).
 
 The targets that simulate or read the runs (sim, trim, tc, nominal, psrr-paths, pnp, budget,
 mc-long, crossings, datasheet, datasheet-check) take `make deps` and the drawn leaves first;
