@@ -102,8 +102,8 @@ xct1  tc vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xct2  tc vss sky130_fd_pr__cap_mim_m3_2 w=70 l=70
 xmtr  tc k   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmts  tc stv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* sm = NOR(k, tc, stv); the long nfet on tc and the wide series pfets put tc's threshold near
-* vdd - |Vtp|, so the mode lasts about 1.5 RC once stage 1 has its current
+* sm = NOR(k, tc, stv); the long nfet on tc and the wide series pfets put tc's threshold high,
+* toward vdd - |Vtp|: the mode lasts 0.4 to 1.3 RC once stage 1 has its current
 xmop1 so1 k   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmop3 so2 stv so1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmop2 sm  tc  so2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -8,10 +8,11 @@ directly, with no mirrors, run at I1 = 2*I2 (7.3 and 3.65 uA) to lower the noise
 bleed-and-kick start-up whose kick is bounded by a bias and never pushes into vout; and a 5-bit
 trim of the PTAT resistor, 5.1 mV a step. The loop's compensation, 98 pF at low frequency (a
 45 pF Miller capacitor and 53 pF through the output-side cascode of stage 1's mirror), puts its
-crossover at 10 to 17 kHz, the noise band's filter. After the start-up's kick lets go, a
-settling mode moves 42 pF of it to the mirror's diode side, where it cancels itself, for 26 to
-79 us: the loop then runs 3.7 times wider and settles, and returns with at most 0.45 mV at Vout
-(docs/failures/settling-mode.md). Supply
+crossover at 10 to 17 kHz, the noise band's filter (loop bench, the five corners of the whole
+run, schematic with the drawn leaves extracted). After the start-up's kick lets go, a settling
+mode moves 42 pF of it to the mirror's diode side, where it cancels itself, for 26 to 79 us
+(crossings scan): the loop then runs 3.7 times wider and settles, and returns with at most
+0.45 mV at Vout (startup bench, whole run; docs/failures/settling-mode.md). Supply
 1.62 to 1.98 V through 10 ohm, -40 to 125 C, load 10 to 50 pF + 100 kohm. Nominal Vout is
 1.2275 V (docs/nominal.md).
 

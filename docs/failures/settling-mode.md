@@ -94,6 +94,20 @@ start-up holds the mode off and its timer at zero while stage 1 is short: 2.1 mV
 low-noise loop stv reads 0.06 to 0.21 V at the corners and the sf cold crossing (loop bench);
 at ss with R low, -40 C it goes high below about 1.48 V.
 
+## Benches that the mode line broke, and their fixes
+
+- The hold bench (the circuit without its start-up, and the start-up cell alone) left the mode
+  line sm of the amplifier and the stage-1 input stv of the lone start-up cell undriven: gate-only
+  nodes, a singular matrix, every operating-point method failed and the transient's fallback
+  started from a wrong state; hold_margin read -0.24 V at ff_cold (whole run, before the fix).
+  Fix: bench sources hold sm low (the low-noise loop, as the start-up leaves it) and the lone
+  cell's stv low (stage 1 has its current): hold margin 0.255 V at ss_cold, at least 0.23 V over
+  the crossings.
+- The model bench's amplifier servo failed its operating point by every method at ff_hot,
+  25 C (whole run): sm is the output of a NOR whose timer input hangs on 3.2 Mohm. Fix: the
+  starting guesses (vintor/bench.py, vintor/blocks.py and the decks' .nodeset lines) hold sm at
+  0 V; the standalone deck then solved at 13 temperatures from -40 to 125 C without a failure.
+
 ## The waveform after (ss_cold, code 31, 1 us ramp)
 
 The kick phase is as before (release at about 16 us at ss_cold, 19 us at ff with R high, cold:
